@@ -1,0 +1,1 @@
+"""Andivo measurement code."""

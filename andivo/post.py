@@ -1,0 +1,168 @@
+"""Figures of the Andivo benches, from the waveforms that each deck writes."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from andivo import measure
+from andivo.measure import MeasurementError
+
+BOLTZMANN = 1.380649e-23
+
+# Bench timing, as in the decks
+IMPULSE_AT = 1.0e-6
+IMPULSE_WIDTH = 2e-9
+TRIANGLE_AT = 1.0e-6
+BASELINE_FROM = 0.4e-6
+TAIL_DELAY = 2.0e-6
+PULSE_CHARGE = 80e-15
+GAIN_LIMITS = (2.125, 2.875)
+LINEARITY_CHARGES = (20e-15, 40e-15, 80e-15, 120e-15, 160e-15)
+
+# Silent res_xhigh_po bodies, nominal values
+RF_OHMS = 25.0e6
+RPZ_OHMS = 417e3
+CF_FARADS = 300e-15
+CD_FARADS = 18.0e-12
+
+
+def load(path, columns):
+    """Read a wrdata file: x, then y for each vector (x repeated between them)."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 2 * columns:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {2 * columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number") from None
+    if not rows:
+        raise MeasurementError(f"{path} is empty")
+    data = np.array(rows)
+    return data[:, 0], [data[:, 2 * i + 1] for i in range(columns)]
+
+
+def emit(name, value):
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def impulse_figures(time, out, charge, at=IMPULSE_AT):
+    base = measure.baseline(time, out, BASELINE_FROM, at - 0.05e-6)
+    start = at + IMPULSE_WIDTH / 2
+    t_peak, height = measure.peak(time, out, base, start, start + 1.0e-6)
+    amplitude, a, t0, rms = measure.fit_impulse(time, out, base, at - 0.05e-6, t_peak + 0.6e-6)
+    tail = measure.tail_ratio(time, out, base, t_peak, height, TAIL_DELAY)
+    return {
+        "baseline_v": base,
+        "gain_mv_per_fc": height / (charge / 1e-15) * 1e3,
+        "peak_time_ns": (t_peak - start) * 1e9,
+        "tau_ns": 1e9 / a,
+        "shape_error_pct": 100 * rms / height,
+        "tail_pct": 100 * tail,
+        "height_v": height,
+    }
+
+
+def pulse(folder):
+    time, (out,) = load(folder / "pulse_impulse.txt", 1)
+    figures = impulse_figures(time, out, PULSE_CHARGE)
+    for name in ("gain_mv_per_fc", "peak_time_ns", "tau_ns", "shape_error_pct", "tail_pct", "baseline_v"):
+        emit(name, figures[name])
+    low, high = GAIN_LIMITS
+    emit("gain_margin_low_pct", 100 * (figures["gain_mv_per_fc"] / low - 1))
+    emit("gain_margin_high_pct", 100 * (1 - figures["gain_mv_per_fc"] / high))
+
+    time, (out,) = load(folder / "pulse_triangle.txt", 1)
+    base = measure.baseline(time, out, BASELINE_FROM, TRIANGLE_AT - 0.05e-6)
+    t_peak, height = measure.peak(time, out, base, TRIANGLE_AT, TRIANGLE_AT + 2e-6)
+    emit("triangle_peak_mv", height * 1e3)
+    emit("triangle_peak_time_ns", (t_peak - TRIANGLE_AT) * 1e9)
+
+
+def linearity(folder):
+    worst = 0.0
+    for shape in ("impulse", "triangle"):
+        heights = []
+        for charge in LINEARITY_CHARGES:
+            label = f"{shape}_{round(charge / 1e-15)}"
+            time, (out, csa_out) = load(folder / f"lin_{label}.txt", 2)
+            base = measure.baseline(time, out, BASELINE_FROM, IMPULSE_AT - 0.05e-6)
+            _, height = measure.peak(time, out, base, IMPULSE_AT, IMPULSE_AT + 2e-6)
+            heights.append(height)
+            emit(f"csa_out_before_{label}_v", measure.value_at(time, csa_out, IMPULSE_AT - 0.01e-6))
+            emit(f"out_min_{label}_v", float(np.min(out)))
+            emit(f"csa_out_max_{label}_v", float(np.max(csa_out)))
+        inl = 100 * measure.nonlinearity(np.array(LINEARITY_CHARGES) / 1e-15, heights)
+        emit(f"inl_{shape}_pct", inl)
+        worst = max(worst, inl)
+    emit("inl_pct", worst)
+
+
+def added_input_noise(frequency, temperature):
+    """Input-referred current density squared of the silent res_xhigh_po bodies (Rf and R_pz)."""
+    four_kt = 4 * BOLTZMANN * (temperature + 273.15)
+    omega = 2 * np.pi * frequency
+    rpz_share = np.abs(1j * omega * RPZ_OHMS * CF_FARADS / (1 + 1j * omega * RPZ_OHMS * CD_FARADS)) ** 2
+    return four_kt / RF_OHMS + four_kt / RPZ_OHMS * rpz_share
+
+
+def noise(folder):
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    frequency, (onoise, inoise) = load(folder / "noise_spectrum.txt", 2)
+    transfer = onoise / np.where(inoise > 0, inoise, np.inf)
+    simulated = measure.integrate_noise(frequency, onoise)
+    added = measure.integrate_noise(frequency, transfer * np.sqrt(added_input_noise(frequency, temperature)))
+    total = float(np.hypot(simulated, added))
+
+    time, (shaper, out) = load(folder / "noise_impulse.txt", 2)
+    at_shaper = impulse_figures(time, shaper, PULSE_CHARGE)
+    at_out = impulse_figures(time, out, PULSE_CHARGE)
+    gain_shaper = at_shaper["height_v"] / PULSE_CHARGE
+    emit("shaper_noise_uv", total * 1e6)
+    emit("xhigh_po_added_uv", added * 1e6)
+    emit("enc_electrons", measure.enc_electrons(total, gain_shaper))
+
+    frequency, (onoise_out,) = load(folder / "noise_out.txt", 1)
+    gain_out = at_out["height_v"] / PULSE_CHARGE
+    out_rms = np.hypot(measure.integrate_noise(frequency, onoise_out), added * gain_out / gain_shaper)
+    emit("out_noise_uv", out_rms * 1e6)
+    emit("enc_at_out_electrons", measure.enc_electrons(out_rms, gain_out))
+
+
+def wakeup(folder):
+    time, (out, supply) = load(folder / "wakeup.txt", 2)
+    release = float(os.environ.get("ANDIVO_PD_RELEASE", "5e-6"))
+    emit("wakeup_us", measure.settling_time(time, out, release, 2e-3) * 1e6)
+    final = float(supply[-1])
+    emit("startup_us", measure.settling_time(time, supply, release, abs(final) * 0.02) * 1e6)
+
+
+BENCHES = {"pulse": pulse, "linearity": linearity, "noise": noise, "wakeup": wakeup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m andivo.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"measuring {argv[1]} in {folder}", flush=True)
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

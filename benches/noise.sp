@@ -1,0 +1,41 @@
+Andivo noise bench
+.include ../cells/pzgain.spice
+.include ../cells/shaper.spice
+.include ../cells/andivo.spice
+
+.param vdd=1.8
+
+* supply, bias resistor, power-down driver
+VDD vdd 0 {vdd}
+RBIAS vdd ibias 120k
+VPD pd_drive 0 0
+RPD pd_drive pd 1k
+
+* detector: 10 pF, 1 nA leakage, 80 fC impulse; Iimp is also the noise input
+Cdet in 0 10p
+Ileak in 0 1n
+Iimp in 0 dc 0 ac 1 PWL(0 0 1u 0 1.0001u {80f/2n} 1.002u {80f/2n} 1.0021u 0)
+
+XDUT in out pd ibias vdd 0 andivo
+CADC out 0 2p
+
+.control
+set num_threads=1
+
+* noise at the shaper output, with each generator's integrated share
+noise v(xdut.sk_out) Iimp dec 20 10 1g 1
+wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
+setplot noise2
+print all
+setplot noise1
+
+* noise at OUT, for the datasheet
+noise v(out) Iimp dec 20 10 1g
+wrdata noise_out.txt onoise_spectrum
+
+* gain at the shaper output and at OUT
+option reltol=1e-5
+tran 0.5n 4u 0 2n
+wrdata noise_impulse.txt v(xdut.sk_out) v(out)
+.endc
+.end

@@ -1,0 +1,151 @@
+import numpy as np
+import pytest
+
+from andivo import measure
+from andivo.measure import MeasurementError
+from andivo.post import impulse_figures, load
+from andivo.shapes import delta, triangle
+
+A = 1 / 150e-9
+AT = 1.0e-6
+CHARGE = 80e-15
+
+
+def channel(scale=1.0, a=A, start=AT + 1e-9, base=0.8, tail=0.0, end=4e-6):
+    """OUT of an ideal channel at 2.46 mV/fC: negative pulse on a baseline."""
+    t = np.arange(0, end, 1e-9)
+    height = 2.46e-3 * 80 * scale
+    pulse = height * delta(t - start, a) / np.exp(-np.pi / 2)
+    pulse = pulse + tail * height * (t > start + 0.5e-6)
+    return t, base - pulse
+
+
+def test_ideal_channel_figures():
+    t, out = channel()
+    figures = impulse_figures(t, out, CHARGE)
+    assert figures["gain_mv_per_fc"] == pytest.approx(2.46, rel=1e-3)
+    assert figures["peak_time_ns"] == pytest.approx(235.6, abs=0.5)
+    assert figures["tau_ns"] == pytest.approx(150, rel=1e-3)
+    assert figures["shape_error_pct"] < 0.05
+    assert figures["tail_pct"] < 0.01
+
+
+def test_gain_off_by_two_is_seen():
+    t, out = channel(scale=2.0)
+    assert impulse_figures(t, out, CHARGE)["gain_mv_per_fc"] == pytest.approx(4.92, rel=1e-3)
+
+
+def test_shifted_time_constant_is_seen():
+    t, out = channel(a=A / 1.2)
+    figures = impulse_figures(t, out, CHARGE)
+    assert figures["tau_ns"] == pytest.approx(180, rel=2e-3)
+    assert figures["peak_time_ns"] == pytest.approx(282.7, abs=0.5)
+
+
+def test_garbled_waveform_gives_shape_error():
+    t, out = channel()
+    rng = np.random.default_rng(7)
+    noisy = out + rng.normal(0, 0.02, out.size)
+    assert impulse_figures(t, noisy, CHARGE)["shape_error_pct"] > 3.0
+
+
+def test_undershooting_tail_is_caught():
+    t, out = channel(tail=-0.006)
+    assert impulse_figures(t, out, CHARGE)["tail_pct"] == pytest.approx(0.6, abs=0.02)
+
+
+def test_overshooting_tail_is_caught():
+    t, out = channel(tail=0.006)
+    assert impulse_figures(t, out, CHARGE)["tail_pct"] == pytest.approx(0.6, abs=0.02)
+
+
+def test_positive_pulse_is_not_taken_for_negative():
+    t, out = channel()
+    with pytest.raises(MeasurementError):
+        impulse_figures(t, 1.6 - out, CHARGE)
+
+
+def test_triangle_peak_from_closed_form():
+    t = np.arange(0, 4e-6, 1e-9)
+    response = triangle(t - AT, A, 430e-9)
+    t_peak, height = measure.peak(t, -response, 0.0, AT, AT + 2e-6)
+    dense = np.linspace(0, 2e-6, 200001)
+    reference = triangle(dense, A, 430e-9)
+    assert height == pytest.approx(np.max(reference), rel=1e-5)
+    assert t_peak - AT == pytest.approx(dense[np.argmax(reference)], abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold", "ff_hot"), ("ff_hot", "ss_cold", "tt")])
+def test_worst_corner_in_either_order(order):
+    figures = {"tt": 0.12, "ss_cold": 0.31, "ff_hot": 0.08}
+    values = {name: figures[name] for name in order}
+    assert measure.worst(values, "max") == ("ss_cold", 0.31)
+    assert measure.worst(values, "min") == ("ff_hot", 0.08)
+
+
+def test_worst_corner_with_missing_value_fails():
+    with pytest.raises(MeasurementError):
+        measure.worst({"tt": 1.0, "ss_cold": None})
+
+
+def test_white_noise_integration():
+    f = np.linspace(0, 1e6, 1001)
+    assert measure.integrate_noise(f, np.full(f.size, 10e-9)) == pytest.approx(10e-6, rel=1e-9)
+
+
+def test_enc_of_known_noise():
+    # 1 mV rms at 1 mV/fC is one femtocoulomb, 6241.5 electrons
+    assert measure.enc_electrons(1e-3, 1e-3 / 1e-15) == pytest.approx(6241.5, rel=1e-4)
+
+
+def test_nonlinearity_of_bent_line():
+    charges = np.array([20, 40, 80, 120, 160.0])
+    heights = 2.5e-3 * charges * (1 - 2e-4 * charges)
+    inl = measure.nonlinearity(charges, heights)
+    assert 0.002 < inl < 0.005
+    assert measure.nonlinearity(charges, 2.5e-3 * charges) < 1e-12
+
+
+def test_settling_time_of_exponential():
+    t = np.linspace(0, 100e-6, 100001)
+    v = 0.8 - 0.1 * np.exp(-(t - 5e-6) / 5e-6) * (t > 5e-6)
+    assert measure.settling_time(t, v, 5e-6, 2e-3) == pytest.approx(5e-6 * np.log(50), rel=1e-3)
+
+
+def test_settling_that_never_ends_fails():
+    t = np.linspace(0, 1e-6, 100)
+    with pytest.raises(MeasurementError):
+        measure.settling_time(t, np.sin(1e8 * t), 0, 1e-3, final=0.0)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        load(tmp_path / "absent.txt", 1)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("0 0.8\n1e-9 zz\n")
+    with pytest.raises(MeasurementError):
+        load(path, 1)
+
+
+def test_short_rows_fail(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("0 0.8 0 0.5\n1e-9 0.8\n")
+    with pytest.raises(MeasurementError):
+        load(path, 2)
+
+
+def test_nan_waveform_fails():
+    t, out = channel()
+    out[100] = np.nan
+    with pytest.raises(MeasurementError):
+        impulse_figures(t, out, CHARGE)
+
+
+def test_case_file_reads(tmp_path):
+    from pathlib import Path
+    t, (v,) = load(Path(__file__).parent / "cases" / "impulse_ideal.txt", 1)
+    figures = impulse_figures(t, v, CHARGE)
+    assert figures["gain_mv_per_fc"] == pytest.approx(2.46, rel=2e-3)

@@ -8,6 +8,7 @@ import numpy as np
 
 from andivo import measure
 from andivo.measure import MeasurementError
+from andivo.shapes import ELECTRON
 
 BOLTZMANN = 1.380649e-23
 
@@ -15,6 +16,7 @@ BOLTZMANN = 1.380649e-23
 IMPULSE_AT = 1.0e-6
 IMPULSE_WIDTH = 2e-9
 TRIANGLE_AT = 1.0e-6
+PD_RELEASE = 5.0e-6
 BASELINE_FROM = 0.4e-6
 TAIL_DELAY = 2.0e-6
 PULSE_CHARGE = 80e-15
@@ -26,6 +28,7 @@ RF_OHMS = 25.0e6
 RPZ_OHMS = 417e3
 CF_FARADS = 300e-15
 CD_FARADS = 18.0e-12
+LEAKAGE_AMPS = 1e-9
 
 
 def load(path, columns):
@@ -95,13 +98,16 @@ def linearity(folder):
         heights = []
         for charge in LINEARITY_CHARGES:
             label = f"{shape}_{round(charge / 1e-15)}"
-            time, (out, csa_out) = load(folder / f"lin_{label}.txt", 2)
+            time, (out, csa_out, pz_out, sk_out, summing, vref) = load(folder / f"lin_{label}.txt", 6)
             base = measure.baseline(time, out, BASELINE_FROM, IMPULSE_AT - 0.05e-6)
             _, height = measure.peak(time, out, base, IMPULSE_AT, IMPULSE_AT + 2e-6)
             heights.append(height)
             emit(f"csa_out_before_{label}_v", measure.value_at(time, csa_out, IMPULSE_AT - 0.01e-6))
-            emit(f"out_min_{label}_v", float(np.min(out)))
             emit(f"csa_out_max_{label}_v", float(np.max(csa_out)))
+            emit(f"pz_out_min_{label}_v", float(np.min(pz_out)))
+            emit(f"sk_out_min_{label}_v", float(np.min(sk_out)))
+            emit(f"out_min_{label}_v", float(np.min(out)))
+            emit(f"pz_sum_departure_{label}_mv", 1e3 * float(np.max(np.abs(summing - vref))))
         inl = 100 * measure.nonlinearity(np.array(LINEARITY_CHARGES) / 1e-15, heights)
         emit(f"inl_{shape}_pct", inl)
         worst = max(worst, inl)
@@ -109,11 +115,48 @@ def linearity(folder):
 
 
 def added_input_noise(frequency, temperature):
-    """Input-referred current density squared of the silent res_xhigh_po bodies (Rf and R_pz)."""
+    """Input-referred current density squared that ngspice leaves out.
+
+    The res_xhigh_po bodies of Rf and R_pz are silent in .noise, and the bench's
+    leakage source is noiseless, so their 4kT/R and 2qI are added at IN."""
     four_kt = 4 * BOLTZMANN * (temperature + 273.15)
     omega = 2 * np.pi * frequency
     rpz_share = np.abs(1j * omega * RPZ_OHMS * CF_FARADS / (1 + 1j * omega * RPZ_OHMS * CD_FARADS)) ** 2
-    return four_kt / RF_OHMS + four_kt / RPZ_OHMS * rpz_share
+    return four_kt / RF_OHMS + four_kt / RPZ_OHMS * rpz_share + 2 * ELECTRON * LEAKAGE_AMPS
+
+
+GENERATOR_PARTS = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps",
+                   ".rbsb", ".rd", ".rg", ".rs", "_1overf", "_thermal")
+
+
+def generator_shares(path, count=12):
+    """The largest noise generators of an ngspice noise2 print, by instance, as (name, V rms).
+
+    A kit device is a subcircuit, so its parts (the MOSFET, or a resistor's body and heads)
+    are added in quadrature under the instance that holds them."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path} was not written")
+    power = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not name.startswith("onoise_total") or name == "onoise_total":
+            continue
+        if name.endswith(GENERATOR_PARTS):
+            continue
+        try:
+            rms = float(value.split()[0])
+        except (ValueError, IndexError):
+            raise MeasurementError(f"{path}: cannot read {line!r}") from None
+        device = name.removeprefix("onoise_total")[1:]
+        path_parts = device.split(".")[1:] or [device]
+        instance = "_".join(path_parts[:-1] if len(path_parts) > 1 else path_parts)
+        power[instance] = power.get(instance, 0.0) + rms**2
+    if not power:
+        raise MeasurementError(f"{path} holds no noise generator")
+    shares = sorted(((name, float(np.sqrt(value))) for name, value in power.items()), key=lambda share: -share[1])
+    return shares[:count]
 
 
 def noise(folder):
@@ -129,7 +172,10 @@ def noise(folder):
     at_out = impulse_figures(time, out, PULSE_CHARGE)
     gain_shaper = at_shaper["height_v"] / PULSE_CHARGE
     emit("shaper_noise_uv", total * 1e6)
-    emit("xhigh_po_added_uv", added * 1e6)
+    emit("added_noise_uv", added * 1e6)
+    emit("enc_added_electrons", measure.enc_electrons(added, gain_shaper))
+    for name, rms in generator_shares(folder / "noise_shares.txt"):
+        emit(f"enc_share_{name}", measure.enc_electrons(rms, gain_shaper))
     emit("enc_electrons", measure.enc_electrons(total, gain_shaper))
 
     frequency, (onoise_out,) = load(folder / "noise_out.txt", 1)
@@ -140,14 +186,34 @@ def noise(folder):
 
 
 def wakeup(folder):
-    time, (out, supply) = load(folder / "wakeup.txt", 2)
-    release = float(os.environ.get("ANDIVO_PD_RELEASE", "5e-6"))
-    emit("wakeup_us", measure.settling_time(time, out, release, 2e-3) * 1e6)
+    time, (out, supply, _, _) = load(folder / "wakeup.txt", 4)
+    emit("wakeup_us", measure.settling_time(time, out, PD_RELEASE, 2e-3) * 1e6)
     final = float(supply[-1])
-    emit("startup_us", measure.settling_time(time, supply, release, abs(final) * 0.02) * 1e6)
+    emit("supply_settle_us", measure.settling_time(time, supply, PD_RELEASE, abs(final) * 0.02) * 1e6)
+    time, currents = load(folder / "wakeup_bias.txt", 4)
+    settle = [measure.settling_time(time, current, PD_RELEASE, abs(float(current[-1])) * 0.02) for current in currents]
+    emit("startup_us", max(settle) * 1e6)
 
 
-BENCHES = {"pulse": pulse, "linearity": linearity, "noise": noise, "wakeup": wakeup}
+def xhigh_noise(folder):
+    """Simulated noise density of each resistor against its 4kTR."""
+    log = (folder / "run.log").read_text() if (folder / "run.log").exists() else ""
+    values = {}
+    for line in log.splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip() in ("xhigh_ohms", "high_ohms", "xhigh_density_v", "high_density_v"):
+            try:
+                values[name.strip()] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise MeasurementError(f"run.log: cannot read {line!r}") from None
+    if len(values) != 4:
+        raise MeasurementError("run.log lacks the resistor figures")
+    four_kt = 4 * BOLTZMANN * (float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15)
+    emit("xhigh_noise_ratio", values["xhigh_density_v"] / np.sqrt(four_kt * values["xhigh_ohms"]))
+    emit("high_noise_ratio", values["high_density_v"] / np.sqrt(four_kt * values["high_ohms"]))
+
+
+BENCHES = {"pulse": pulse, "linearity": linearity, "noise": noise, "wakeup": wakeup, "xhigh_noise": xhigh_noise}
 
 
 def main(argv):

@@ -149,3 +149,39 @@ def test_case_file_reads(tmp_path):
     t, (v,) = load(Path(__file__).parent / "cases" / "impulse_ideal.txt", 1)
     figures = impulse_figures(t, v, CHARGE)
     assert figures["gain_mv_per_fc"] == pytest.approx(2.46, rel=2e-3)
+
+
+def test_noise_shares_are_grouped_by_instance(tmp_path):
+    from andivo.post import generator_shares
+    path = tmp_path / "shares.txt"
+    path.write_text(
+        "onoise_total = 5.0e-04\n"
+        "onoise_total.m.xdut.xm1.msky130_fd_pr__nfet_01v8 = 3.0e-04\n"
+        "onoise_total.m.xdut.xm1.msky130_fd_pr__nfet_01v8.id = 2.9e-04\n"
+        "onoise_total_r.xdut.xr1.rbody = 3.0e-04\n"
+        "onoise_total_r.xdut.xr1.rbody_thermal = 3.0e-04\n"
+        "onoise_total_r.xdut.xr1.rhead = 4.0e-04\n"
+        "onoise_total_r0 = 1.0e-05\n")
+    shares = dict(generator_shares(path))
+    assert shares["xdut_xr1"] == pytest.approx(5.0e-4, rel=1e-9)
+    assert shares["xdut_xm1"] == pytest.approx(3.0e-4, rel=1e-9)
+    assert shares["r0"] == pytest.approx(1.0e-5, rel=1e-9)
+    assert list(shares)[0] == "xdut_xr1"
+
+
+def test_garbled_noise_shares_fail(tmp_path):
+    from andivo.post import generator_shares
+    path = tmp_path / "shares.txt"
+    path.write_text("onoise_total = 5.0e-04\nonoise_total.m.xdut.xm1.msky130_fd_pr__nfet_01v8 = ???\n")
+    with pytest.raises(MeasurementError):
+        generator_shares(path)
+    path.write_text("onoise_total = 5.0e-04\n")
+    with pytest.raises(MeasurementError):
+        generator_shares(path)
+
+
+def test_added_noise_is_led_by_rf_and_leakage():
+    from andivo.post import added_input_noise
+    # 4kT/25 MOhm at 27 C is 6.6e-28 A2/Hz and 2qI for 1 nA is 3.2e-28 A2/Hz
+    density = added_input_noise(np.array([1e3]), 27.0)
+    assert density[0] == pytest.approx(6.63e-28 + 3.20e-28, rel=0.02)

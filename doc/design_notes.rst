@@ -1,0 +1,49 @@
+Design notes
+============
+
+Each note records a failure met while the channel was designed, with its cause
+and the fix that is now in the circuit or bench.
+
+res_xhigh_po is silent in .noise
+--------------------------------
+
+The bench ``xhigh_noise`` feeds one R_u unit (res_xhigh_po, 0.35 um by
+56.5 um, 416.5 kOhm at tt) and one res_high_po resistor from current sources
+and runs ``.noise`` at each. The res_high_po resistor gives exactly its 4kTR
+(ratio 1.00 at tt and ss_cold). The res_xhigh_po unit gives 1.93 nV/rtHz where
+4kTR is 83 nV/rtHz (ratio 0.023 at tt), which is the noise of its two contact
+heads alone, because its body is a behavioural resistor in the kit's model.
+
+The noise bench therefore adds the thermal noise of every res_xhigh_po body by
+hand. The post script ``andivo.post noise`` takes the transfer from the input
+current to the shaper output as onoise over inoise, and integrates it against
+the input-referred density 4kT/Rf for Rf, 4kT/R_pz times the share of R_pz's
+current that reaches the CR stage, and 2qI for the 1 nA leakage, whose bench
+source is noiseless. Nominal Rf (25 MOhm), R_pz, Cf and C_d are used, so at the
+res corners the Rf line is off by the corner's resistor spread, about 5 % of a
+minor contributor.
+
+VREF bypass did not conduct near VSS
+------------------------------------
+
+The first bias block bypassed the VREF filter with a PMOS alone. VREF starts
+from VSS on release of power-down, and a PMOS whose source is near VSS has no
+gate drive, so the 90 kOhm and 30 pF filter set the settling (VREF at 38 % of
+its final value 1 us after release, ``bias_start`` at tt). The bypass is now a
+transmission gate, and VREF is within 0.02 mV of its final value when RST falls
+at every corner.
+
+Power-down leakage of the divider switch
+----------------------------------------
+
+With a 0.15 um PMOS at the top of the VREF divider the bias block alone drew
+0.5 uA in power-down at ff_hot. The switch is now 0.5 um long, which brings the
+bias block to 0.2 uA at ff_hot with no measurable change to VREF.
+
+A save list hides the supply vector
+-----------------------------------
+
+Decks use ``{vdd}`` inside ``.control`` for thresholds, and there it reads the
+vector of node ``vdd``. A ``save`` line that leaves out ``v(vdd)`` therefore
+breaks every such measure. Every deck that uses ``{vdd}`` in its control
+section saves ``v(vdd)``.

@@ -47,3 +47,31 @@ Decks use ``{vdd}`` inside ``.control`` for thresholds, and there it reads the
 vector of node ``vdd``. A ``save`` line that leaves out ``v(vdd)`` therefore
 breaks every such measure. Every deck that uses ``{vdd}`` in its control
 section saves ``v(vdd)``.
+
+Sallen-Key capacitor current at the input edge
+----------------------------------------------
+
+When the PZ output steps down, the first resistor pulls about the step over R
+(about 70 uA for 1 V) through C out of the opamp output, so the opamp must
+source it, and at ten times the C current that the sink was first sized for.
+With a 60 uA class-A source the margin was 0.97 and the SK output dipped by
+0.33 V. The opamp output is now an NMOS common-source stage with a 110 uA PMOS
+source, which leaves a source margin of 1.34 to 1.45 over the CI corners for a
+1 V edge with a 20 ns fall (development bench of the shaper alone).
+
+Nulling resistor too large in the SK opamp
+------------------------------------------
+
+A 2 kOhm nulling resistor, about three times 1/gm2, put a left-half-plane zero
+near 7.5 MHz, and the loop gain then lay flat near 0 dB from 5 to 60 MHz. At
+ss_cold it read +2 dB and the unity-gain frequency jumped to 112 MHz. The
+resistor is now 1.4 kOhm, which keeps the plateau at -3 dB or lower and the
+phase margin at 110 deg or more at every CI corner (``loop_sk``).
+
+PMOS headroom
+-------------
+
+The pfet_01v8 source-gate voltage is 1.1 to 1.3 V in moderate inversion (its
+threshold is about 1.0 V at L of 0.5 um and above, from the gm/ID tables). A
+five-transistor first stage with a PMOS mirror load therefore has no headroom
+at the SK common mode of 1.45 V, and the SK opamp's first stage is folded.

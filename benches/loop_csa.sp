@@ -1,0 +1,258 @@
+* loop_csa
+
+.param vdd=1.8
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vdd}
+
+* Control inputs, power-down released
+VPD pdsrc 0 0 pulse(0 0 0 1n 1n 1 2)
+RPD pdsrc pd 1k
+VPDB pdb 0 {vdd}
+VRST rst 0 0
+VREF vref 0 {0.79*vdd}
+
+* Charge amplifier with its real load, loop closed
+IBN ibn 0 {(vdd-0.6)/120k}
+Cdet in 0 10p
+Ileak in 0 1n
+Xcsa in csa_out rst pd pdb ibn vdd 0 csa
+Iout 0 csa_out dc 0 ac 1
+Xcda1 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda2 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda3 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda4 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda5 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda6 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda7 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda8 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda9 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda10 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda11 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda12 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda13 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda14 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda15 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda16 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda17 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda18 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda19 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda20 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda21 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda22 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda23 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda24 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda25 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda26 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda27 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda28 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda29 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda30 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda31 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda32 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda33 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda34 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda35 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda36 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda37 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda38 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda39 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda40 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda41 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda42 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda43 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda44 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda45 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda46 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda47 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda48 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda49 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda50 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda51 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda52 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda53 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda54 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda55 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda56 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda57 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda58 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda59 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcda60 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Cbottom csa_out 0 450f
+Xrpz csa_out x 0 sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
+Xrd x vref 0 sky130_fd_pr__res_high_po w=1 l=23.5
+
+* Same circuit with the loop opened between amplifier and feedback network
+IBNL ibnl 0 {(vdd-0.6)/120k}
+CdetL inl 0 10p
+IleakL inl 0 1n
+Vsense inl inal 0
+Xamp inal ao rst pd pdb ibnl vddl 0 csa_amp
+Xfeedback inl co rst pd 0 csa_feedback
+Vinj co ao dc 0 ac 0
+Iinj 0 co dc 0 ac 0
+Xcdb1 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb2 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb3 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb4 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb5 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb6 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb7 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb8 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb9 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb10 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb11 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb12 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb13 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb14 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb15 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb16 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb17 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb18 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb19 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb20 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb21 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb22 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb23 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb24 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb25 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb26 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb27 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb28 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb29 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb30 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb31 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb32 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb33 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb34 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb35 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb36 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb37 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb38 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb39 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb40 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb41 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb42 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb43 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb44 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb45 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb46 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb47 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb48 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb49 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb50 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb51 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb52 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb53 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb54 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb55 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb56 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb57 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb58 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb59 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+Xcdb60 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+CbottomL co 0 450f
+XrpzL co xl 0 sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
+XrdL xl vref 0 sky130_fd_pr__res_high_po w=1 l=23.5
+
+* Feedback capacitor unit alone
+Vunit unit 0 dc 0 ac 0
+Xcu unit 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+.control
+set num_threads=1
+
+* Report the operating point with RST open
+op
+let isup = -i(vdd)*1e6
+echo "in_v = $&v(in)"
+echo "csa_out_v = $&v(csa_out)"
+echo "supply_ua = $&isup"
+echo "split_in_v = $&v(inl)"
+
+* Inject voltage, then current, with RST open
+alter Vinj acmag=1
+alter Iinj acmag=0
+alter Iout acmag=0
+alter Vunit acmag=1
+ac dec 40 1 10g
+let tv = -v(ao)/v(co)
+let yin = i(vsense)/v(inl)
+alter Vinj acmag=0
+alter Iinj acmag=1
+alter Iout acmag=1
+alter Vunit acmag=0
+ac dec 40 1 10g
+let ti = ac2.i(vinj)/(1 - ac2.i(vinj))
+
+* Combine the injections
+let topen = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let topen_db = db(topen)
+let topen_ph = 180/pi*cph(topen)
+meas ac fc_open when topen_db=0 fall=1
+meas ac ph_open find topen_ph at=fc_open
+meas ac ph_open_10 find topen_ph at=10
+let aph = 180/pi*cph(ac1.v(ao)/ac1.v(inl))
+meas ac aph_10 find aph at=10
+meas ac t_open_1k find topen_db at=1e3
+let aol = db(ac1.v(ao)/ac1.v(inl))
+meas ac aol_1k find aol at=1e3
+let zmag = mag(ac2.v(csa_out))
+meas ac rout_1m find zmag at=1e6
+let cin = imag(ac1.yin)/(2*pi*frequency)*1e12
+meas ac cin_1m find cin at=1e6
+let cu = -imag(ac1.i(vunit))/(2*pi*frequency)*1e15
+meas ac cu_1m find cu at=1e6
+let pm_open = 180 + ph_open
+let ctot = cin_1m + 10 + cu_1m/1000
+set pm_open = $&pm_open
+set fc_open = $&fc_open
+set t_open = $&t_open_1k
+set ph_open_10 = $&ph_open_10
+set aph_10 = $&aph_10
+set aol = $&aol_1k
+set rout = $&rout_1m
+set cin = $&cin_1m
+set cu = $&cu_1m
+set ctot = $&ctot
+
+* Repeat with RST closed
+let vsupply = op1.v(vdd)
+alter VRST = $&vsupply
+op
+echo "csa_out_rst_closed_v = $&v(csa_out)"
+alter Vinj acmag=1
+alter Iinj acmag=0
+alter Iout acmag=0
+ac dec 40 1 10g
+let tv = -v(ao)/v(co)
+alter Vinj acmag=0
+alter Iinj acmag=1
+ac dec 40 1 10g
+let ti = ac4.i(vinj)/(1 - ac4.i(vinj))
+let tclosed = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tclosed_db = db(tclosed)
+let tclosed_ph = 180/pi*cph(tclosed)
+meas ac fc_closed when tclosed_db=0 fall=1
+meas ac ph_closed find tclosed_ph at=fc_closed
+let pm_closed = 180 + ph_closed
+let pm_open = $pm_open
+let pm = min(pm_open, pm_closed)
+
+* Print the figures
+echo "phase_margin_deg = $&pm"
+echo "phase_margin_rst_open_deg = $pm_open"
+echo "phase_margin_rst_closed_deg = $&pm_closed"
+let fco = $fc_open/1e6
+echo "crossover_rst_open_mhz = $&fco"
+let fcc = fc_closed/1e6
+echo "crossover_rst_closed_mhz = $&fcc"
+echo "loop_gain_1khz_db = $t_open"
+echo "loop_gain_phase_10hz_deg = $ph_open_10"
+echo "amplifier_phase_10hz_deg = $aph_10"
+echo "open_loop_gain_db = $aol"
+echo "rout_1mhz_ohm = $rout"
+echo "input_capacitance_pf = $cin"
+echo "unit_c_ff = $cu"
+echo "total_input_capacitance_pf = $ctot"
+.endc
+.end

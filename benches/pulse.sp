@@ -3,16 +3,15 @@ Andivo pulse bench
 .include ../cells/shaper.spice
 .include ../cells/andivo.spice
 
-.param vdd=1.8
 .param qimp_fc=80 qtri_fc=0
 
-* supply, bias resistor, power-down driver
+* supply, reference resistor, power-down driver
 VDD vdd 0 {vdd}
 RBIAS vdd ibias 120k
-VPD pd_drive 0 0
+VPD pd_drive 0 PULSE(0 0 0 1n 1n 1 2)
 RPD pd_drive pd 1k
 
-* detector: 10 pF, 1 nA leakage, 2 ns impulse or 430 ns triangle out of IN
+* detector with a 2 ns impulse or a 430 ns triangle out of IN
 Cdet in 0 10p
 Ileak in 0 1n
 Iimp in 0 PWL(0 0 1u 0 1.0001u {qimp_fc*1f/2n} 1.002u {qimp_fc*1f/2n} 1.0021u 0)
@@ -24,11 +23,13 @@ CADC out 0 2p
 .control
 set num_threads=1
 option reltol=1e-5
-save v(out)
+save v(out) v(xdut.rst) v(xdut.csa_out)
 
 * run the impulse, then the triangle, each from its own operating point
 tran 0.5n 4u 0 2n
 wrdata pulse_impulse.txt v(out)
+meas tran rst_v find v(xdut.rst) at=0.9u
+meas tran csa_out_v find v(xdut.csa_out) at=0.9u
 alterparam qimp_fc=0
 alterparam qtri_fc=80
 reset

@@ -1,5 +1,6 @@
 * andivo
 .subckt andivo IN OUT PD IBIAS VDD VSS
+
 * bias, power-down and reset timer
 Xbias IBIAS PD PDB RST VREF ib_csa ib_pz ib_sk ib_buf VDD VSS bias
 
@@ -17,4 +18,9 @@ Cw_sk_out sk_out VSS 30f
 Cw_out OUT VSS 30f
 Cw_vref VREF VSS 30f
 Cw_rst RST VSS 20f
+Cw_pdb PDB VSS 40f
+Cw_ib_csa ib_csa VSS 20f
+Cw_ib_pz ib_pz VSS 20f
+Cw_ib_sk ib_sk VSS 20f
+Cw_ib_buf ib_buf VSS 20f
 .ends andivo

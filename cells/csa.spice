@@ -7,6 +7,10 @@
 Xrbd VDD sbd VSS sky130_fd_pr__res_high_po w=0.35 l=29.2
 XMbd IBN IBN sbd VDD sky130_fd_pr__pfet_01v8 w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08
 
+* Bias input decoupling
+* The reset bypass switches kick IBN when RST falls, and 1 pF keeps the bias sink's current steady.
+Xcdec IBN VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * Source gate filter
 * The filter node sits near 0.3 V, so an NMOS switch driven by RST bypasses the
 * 500 kOhm resistor during reset and the sources settle within the reset time.

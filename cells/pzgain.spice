@@ -3,7 +3,8 @@
 * pole-zero network and gain resistors
 .subckt pznet IN SUM OUT VSS
 
-* C_d, 60 units of 300 fF with the bottom plates on IN
+* C_d, 56 units of 300 fF with the bottom plates on IN
+* 56 rather than 60 units, from the fitted decay of the CSA with this load (7.01 us at tt)
 XCD1 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCD2 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCD3 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
@@ -60,18 +61,14 @@ XCD53 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCD54 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCD55 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCD56 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCD57 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCD58 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCD59 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCD60 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Cb_in IN VSS 480f
+Cb_in IN VSS 448f
 
 * R_pz, one 416.5 kOhm unit across C_d
 XRPZ IN X VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
 
-* R_d = 8.5 kOhm and R2 = 1.87 R_d, same width so the ratio tracks
-XRD X SUM VSS sky130_fd_pr__res_high_po w=0.35 l=7.59
-XR2 OUT SUM VSS sky130_fd_pr__res_high_po w=0.35 l=15.0
+* R_d = 9.1 kOhm for (R_d || R_pz) C_d = 150 ns, R2 = 1.76 R_d for 2.46 mV/fC at OUT
+XRD X SUM VSS sky130_fd_pr__res_high_po w=0.35 l=8.20
+XR2 OUT SUM VSS sky130_fd_pr__res_high_po w=0.35 l=15.1
 
 * wiring
 Cw_x X VSS 50f

@@ -98,7 +98,9 @@ def linearity(folder):
         heights = []
         for charge in LINEARITY_CHARGES:
             label = f"{shape}_{round(charge / 1e-15)}"
-            time, (out, csa_out, pz_out, sk_out, summing, vref) = load(folder / f"lin_{label}.txt", 6)
+            time, columns = load(folder / f"lin_{label}.txt", 13)
+            out, csa_out, pz_out, sk_out, summing, vref = columns[:6]
+            pz_driver, pz_sink, sk_source, sk_sink, sk_fold, sk_cascode, sk_mirror = (np.abs(c) for c in columns[6:])
             base = measure.baseline(time, out, BASELINE_FROM, IMPULSE_AT - 0.05e-6)
             _, height = measure.peak(time, out, base, IMPULSE_AT, IMPULSE_AT + 2e-6)
             heights.append(height)
@@ -108,6 +110,11 @@ def linearity(folder):
             emit(f"sk_out_min_{label}_v", float(np.min(sk_out)))
             emit(f"out_min_{label}_v", float(np.min(out)))
             emit(f"pz_sum_departure_{label}_mv", 1e3 * float(np.max(np.abs(summing - vref))))
+            rest = time < IMPULSE_AT
+            emit(f"pz_sink_peak_{label}_ua", 1e6 * float(np.max(pz_sink)))
+            emit(f"pz_driver_least_{label}_pct", 100 * float(np.min(pz_driver) / np.mean(pz_driver[rest])))
+            emit(f"sk_source_margin_{label}", float(np.mean(sk_source[rest]) / np.max(sk_source - sk_sink)))
+            emit(f"sk_slew_margin_{label}", float(np.mean(sk_fold[rest]) / np.max(sk_cascode - sk_mirror)))
         inl = 100 * measure.nonlinearity(np.array(LINEARITY_CHARGES) / 1e-15, heights)
         emit(f"inl_{shape}_pct", inl)
         worst = max(worst, inl)

@@ -3,15 +3,13 @@ Andivo noise bench
 .include ../cells/shaper.spice
 .include ../cells/andivo.spice
 
-.param vdd=1.8
-
-* supply, bias resistor, power-down driver
+* supply, reference resistor, power-down driver
 VDD vdd 0 {vdd}
 RBIAS vdd ibias 120k
-VPD pd_drive 0 0
+VPD pd_drive 0 PULSE(0 0 0 1n 1n 1 2)
 RPD pd_drive pd 1k
 
-* detector: 10 pF, 1 nA leakage, 80 fC impulse; Iimp is also the noise input
+* detector with an 80 fC impulse; Iimp is also the noise input
 Cdet in 0 10p
 Ileak in 0 1n
 Iimp in 0 dc 0 ac 1 PWL(0 0 1u 0 1.0001u {80f/2n} 1.002u {80f/2n} 1.0021u 0)
@@ -22,15 +20,25 @@ CADC out 0 2p
 .control
 set num_threads=1
 
+* print the states that the noise run depends on
+op
+let rst_v = v(xdut.rst)
+let csa_out_v = v(xdut.csa_out)
+let out_v = v(out)
+echo "rst_v = $&rst_v"
+echo "csa_out_v = $&csa_out_v"
+echo "out_v = $&out_v"
+
 * noise at the shaper output, with each generator's integrated share
 noise v(xdut.sk_out) Iimp dec 20 10 1g 1
+setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
 setplot noise2
-print all
-setplot noise1
+print all > noise_shares.txt
 
-* noise at OUT, for the datasheet
+* noise at OUT
 noise v(out) Iimp dec 20 10 1g
+setplot noise3
 wrdata noise_out.txt onoise_spectrum
 
 * gain at the shaper output and at OUT

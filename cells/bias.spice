@@ -40,28 +40,28 @@ XMr1n RSTB sy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMr2p RST RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMr2n RST RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VREF divider, 15 of 19 units of 9.5 kOhm, opened by PD
+* VREF divider, 15 of 19 units of 19 kOhm, opened by PD
 * The long switch keeps its off current low at ff and 85 C.
 XMvs vtop PD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xrt1 vtop vt1 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrt2 vt1 vt2 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrt3 vt2 vt3 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrt4 vt3 vdiv VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb1 vdiv vb1 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb2 vb1 vb2 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb3 vb2 vb3 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb4 vb3 vb4 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb5 vb4 vb5 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb6 vb5 vb6 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb7 vb6 vb7 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb8 vb7 vb8 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb9 vb8 vb9 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb10 vb9 vb10 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb11 vb10 vb11 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb12 vb11 vb12 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb13 vb12 vb13 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb14 vb13 vb14 VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xrb15 vb14 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=8.6
+Xrt1 vtop vt1 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrt2 vt1 vt2 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrt3 vt2 vt3 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrt4 vt3 vdiv VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb1 vdiv vb1 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb2 vb1 vb2 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb3 vb2 vb3 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb4 vb3 vb4 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb5 vb4 vb5 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb6 vb5 vb6 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb7 vb6 vb7 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb8 vb7 vb8 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb9 vb8 vb9 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb10 vb9 vb10 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb11 vb10 vb11 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb12 vb11 vb12 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb13 vb12 vb13 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb14 vb13 vb14 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+Xrb15 vb14 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
 
 * VREF filter, 90 kOhm and 30 pF, bypassed while RST is high
 * The bypass is a full transmission gate because VREF starts from VSS.

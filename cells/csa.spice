@@ -48,9 +48,10 @@ Xr5 VDD s5 VSS sky130_fd_pr__res_high_po w=0.35 l=6.57
 XM5 v1 pgf s5 VDD sky130_fd_pr__pfet_01v8 w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 m=4
 
 * Output stage
-* PMOS 80 uA at gm/ID 14.6, NMOS sink 8 units of the nb diode
+* PMOS 70 uA at gm/ID 15, NMOS sink 7 units of the nb diode
+* The rising edge into C_d is driven by the PMOS, so the sink only carries the slow decay.
 XM6 OUT v1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=13
-XM7 OUT nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38 m=8
+XM7 OUT nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38 m=7
 
 * Miller capacitor and nulling resistor
 * 1.6 pF sets the loop crossover near 10 MHz with 13 pF at the input

@@ -8,11 +8,11 @@ Xpb IBN IBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58
 Xpn nb IBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
-* follower, 50 uA at gm/ID 16, body tied to its source in deep n-well
+* follower, 40 uA at gm/ID 17, body tied to its source in deep n-well
 Xmf VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=8.8 l=0.5 m=2 ad=2.55 as=2.55 pd=18.18 ps=18.18
 
-* sink, 50 uA at gm/ID 14 to keep its saturation voltage near 0.15 V
-Xms OUT nb VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=2 m=10 ad=1.31 as=1.31 pd=9.58 ps=9.58
+* sink, 40 uA at gm/ID 14 to keep its saturation voltage near 0.15 V
+Xms OUT nb VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=2 m=8 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
 * power-down clamps
 Xsp_ibn IBN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

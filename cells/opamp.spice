@@ -21,11 +21,11 @@ Xnt tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 m=18 ad=0.87 as=0.87 pd=6.58
 Xn1 fa INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xn2 fb INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* fold sources, 65 uA each, sized for the falling slew into x1
-Xp3 fa IBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=13 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xp4 fb IBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=13 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* fold sources, 75 uA each, sized for the falling slew into x1
+Xp3 fa IBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xp4 fb IBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* fold cascodes, 20 uA each at gm/ID 14
+* fold cascodes, 30 uA each at gm/ID 12
 Xp5 nm vbc fa VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 m=3 ad=2.18 as=2.18 pd=15.58 ps=15.58
 Xp6 x1 vbc fb VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 m=3 ad=2.18 as=2.18 pd=15.58 ps=15.58
 
@@ -33,9 +33,9 @@ Xp6 x1 vbc fb VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 m=3 ad=2.18 as=2.18 pd=15.
 Xn7 nm nm VSS VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
 Xn8 x1 nm VSS VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
 
-* output stage, 110 uA class-A source for the C current at the input edge
+* output stage, 100 uA class-A source for the C current at the input edge
 Xn9 OUT x1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=1 m=5 ad=1.86 as=1.86 pd=13.38 ps=13.38
-Xp10 OUT IBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=22 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xp10 OUT IBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * miller capacitor 16 pF with nulling resistor
 Xrz x1 zc VSS sky130_fd_pr__res_high_po w=1 l=3.1

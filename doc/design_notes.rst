@@ -75,3 +75,35 @@ The pfet_01v8 source-gate voltage is 1.1 to 1.3 V in moderate inversion (its
 threshold is about 1.0 V at L of 0.5 um and above, from the gm/ID tables). A
 five-transistor first stage with a PMOS mirror load therefore has no headroom
 at the SK common mode of 1.45 V, and the SK opamp's first stage is folded.
+
+False operating point of res_xhigh_po
+-------------------------------------
+
+The kit's res_xhigh_po body is a behavioural resistor whose value falls with
+the voltage across it, so a string of them admits operating points far from
+the real one. At ff_hot the pulse bench's first operating point put CSA_OUT at
+2.84 V, above the supply, with OUT flat, and a ``.nodeset`` on the channel's
+main nodes did not prevent it. Every simulation now runs with
+``rshunt=1e12`` (set in ``signoff/andivo.toml``), which ties each node to VSS
+through 1 TOhm and lets the operating point converge to the real solution at
+every CI corner. The shunts load IN with under 1 pA against the 1 nA leakage.
+
+reset drops saved device currents
+---------------------------------
+
+The linearity bench runs every pulse after ``reset``, and ``reset`` silently
+drops saved device parameters such as ``@m...[id]``, which then read as their
+operating-point value for the whole run. The bench now repeats its ``save``
+after every ``reset``.
+
+SK opamp fold sources trimmed too far
+-------------------------------------
+
+To bring the active power under 2.2 mW the SK opamp's fold sources were first
+cut from 75 uA to 65 uA. The 160 fC impulse then compressed by 3.5 % at the
+shaper at ff_hot, and the INL rose to 1.40 % (``linearity`` at ff_hot). The
+fold sources are back at 75 uA, and the power is saved instead in the opamp's
+output source (110 uA to 100 uA), the buffer (50 uA to 40 uA), the CSA's output
+sink (80 uA to 70 uA, which keeps the output resistance at 90 Ohm at 1 MHz)
+and the VREF divider (10 uA to 5 uA). The INL is 0.10 % at tt and 0.16 % at
+ff_hot, and the active power 2.158 mW at tt.

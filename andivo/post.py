@@ -22,6 +22,8 @@ TAIL_DELAY = 2.0e-6
 PULSE_CHARGE = 80e-15
 GAIN_LIMITS = (2.125, 2.875)
 LINEARITY_CHARGES = (20e-15, 40e-15, 80e-15, 120e-15, 160e-15)
+OUT_RANGE = (0.3, 1.3)
+CSA_OUT_RANGE = (0.3, 1.2)
 
 # Silent res_xhigh_po bodies, nominal values
 RF_OHMS = 25.0e6
@@ -59,6 +61,13 @@ def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def check_level(name, value, bounds):
+    """Fail on a level outside its working range, the mark of a false operating point."""
+    low, high = bounds
+    if not low <= value <= high:
+        raise MeasurementError(f"{name} idles at {value:.4g} V, outside {low} to {high} V")
+
+
 def impulse_figures(time, out, charge, at=IMPULSE_AT):
     base = measure.baseline(time, out, BASELINE_FROM, at - 0.05e-6)
     start = at + IMPULSE_WIDTH / 2
@@ -79,6 +88,7 @@ def impulse_figures(time, out, charge, at=IMPULSE_AT):
 def pulse(folder):
     time, (out,) = load(folder / "pulse_impulse.txt", 1)
     figures = impulse_figures(time, out, PULSE_CHARGE)
+    check_level("OUT", figures["baseline_v"], OUT_RANGE)
     for name in ("gain_mv_per_fc", "peak_time_ns", "tau_ns", "shape_error_pct", "tail_pct", "baseline_v"):
         emit(name, figures[name])
     low, high = GAIN_LIMITS
@@ -87,6 +97,7 @@ def pulse(folder):
 
     time, (out,) = load(folder / "pulse_triangle.txt", 1)
     base = measure.baseline(time, out, BASELINE_FROM, TRIANGLE_AT - 0.05e-6)
+    check_level("OUT", base, OUT_RANGE)
     t_peak, height = measure.peak(time, out, base, TRIANGLE_AT, TRIANGLE_AT + 2e-6)
     emit("triangle_peak_mv", height * 1e3)
     emit("triangle_peak_time_ns", (t_peak - TRIANGLE_AT) * 1e9)
@@ -102,6 +113,8 @@ def linearity(folder):
             out, csa_out, pz_out, sk_out, summing, vref = columns[:6]
             pz_driver, pz_sink, sk_source, sk_sink, sk_fold, sk_cascode, sk_mirror = (np.abs(c) for c in columns[6:])
             base = measure.baseline(time, out, BASELINE_FROM, IMPULSE_AT - 0.05e-6)
+            check_level("OUT", base, OUT_RANGE)
+            check_level("CSA_OUT", measure.baseline(time, csa_out, BASELINE_FROM, IMPULSE_AT - 0.05e-6), CSA_OUT_RANGE)
             _, height = measure.peak(time, out, base, IMPULSE_AT, IMPULSE_AT + 2e-6)
             heights.append(height)
             emit(f"csa_out_before_{label}_v", measure.value_at(time, csa_out, IMPULSE_AT - 0.01e-6))
@@ -168,6 +181,9 @@ def generator_shares(path, count=12):
 
 def noise(folder):
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    _, (csa_out, out) = load(folder / "noise_op.txt", 2)
+    check_level("CSA_OUT", float(csa_out[0]), CSA_OUT_RANGE)
+    check_level("OUT", float(out[0]), OUT_RANGE)
     frequency, (onoise, inoise) = load(folder / "noise_spectrum.txt", 2)
     transfer = onoise / np.where(inoise > 0, inoise, np.inf)
     simulated = measure.integrate_noise(frequency, onoise)

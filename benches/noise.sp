@@ -31,6 +31,7 @@ let out_v = v(out)
 echo "rst_v = $&rst_v"
 echo "csa_out_v = $&csa_out_v"
 echo "out_v = $&out_v"
+wrdata noise_op.txt v(xdut.csa_out) v(out)
 
 * noise at the shaper output, with each generator's integrated share
 noise v(xdut.sk_out) Iimp dec 20 10 1g 1

@@ -185,3 +185,13 @@ def test_added_noise_is_led_by_rf_and_leakage():
     # 4kT/25 MOhm at 27 C is 6.6e-28 A2/Hz and 2qI for 1 nA is 3.2e-28 A2/Hz
     density = added_input_noise(np.array([1e3]), 27.0)
     assert density[0] == pytest.approx(6.63e-28 + 3.20e-28, rel=0.02)
+
+
+def test_false_operating_point_fails(tmp_path):
+    from andivo.post import pulse
+    for level in (3.7e-6, 2.84):
+        t, out = channel(base=level)
+        for name in ("pulse_impulse.txt", "pulse_triangle.txt"):
+            (tmp_path / name).write_text("".join(f"{x:.6e} {y:.9e}\n" for x, y in zip(t, out)))
+        with pytest.raises(MeasurementError):
+            pulse(tmp_path)

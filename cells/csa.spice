@@ -12,10 +12,11 @@ XMbd IBN IBN sbd VDD sky130_fd_pr__pfet_01v8 w=5.25 l=1 ad=1.52 as=1.52 pd=11.08
 Xcdec IBN VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Source gate filter
-* The filter node sits near 0.3 V, so an NMOS switch driven by RST bypasses the
-* 500 kOhm resistor during reset and the sources settle within the reset time.
-Xrfl IBN pgf VSS sky130_fd_pr__res_high_po w=0.35 l=501.5
-Xcfl pgf VDD sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
+* 8 MOhm and 6 pF put the corner near 3 kHz, far below the shaping band. The
+* filter node sits near 0.2 V, so an NMOS switch driven by RST bypasses the
+* resistor during reset and the sources settle within the reset time.
+Xrfl IBN pgf VSS sky130_fd_pr__res_high_po w=0.35 l=8024
+Xcfl pgf VDD sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 XMbyp IBN RST pgf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Input device
@@ -36,11 +37,12 @@ XM3 fold pgf s3 VDD sky130_fd_pr__pfet_01v8 w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 
 XM4 gmir vbp fold VDD sky130_fd_pr__pfet_01v8 w=14.25 l=0.15 ad=4.13 as=4.13 pd=29.08 ps=29.08 m=4
 
 * Folded branch mirror
-* 40 uA at gm/ID 13, long channel, 0.12 V across 3 kOhm
+* 40 uA at gm/ID 13, 36 um2 of gate for flicker noise, 0.12 V across 3 kOhm
+* Larger gates lower the mirror pole, which costs about 3 degrees of margin.
 Xrm1 msrc1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=11.2
-XMm1 gmir gmir msrc1 VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMm1 gmir gmir msrc1 VSS sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xrm2 msrc2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=11.2
-XMm2 v1 gmir msrc2 VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMm2 v1 gmir msrc2 VSS sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * First stage load
 * 4 units, 40 uA, 0.3 V of degeneration
@@ -51,7 +53,7 @@ XM5 v1 pgf s5 VDD sky130_fd_pr__pfet_01v8 w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps
 * PMOS 70 uA at gm/ID 15, NMOS sink 7 units of the nb diode
 * The rising edge into C_d is driven by the PMOS, so the sink only carries the slow decay.
 XM6 OUT v1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=13
-XM7 OUT nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38 m=7
+XM7 OUT nbf VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38 m=7
 
 * Miller capacitor and nulling resistor
 * 1.6 pF sets the loop crossover near 10 MHz with 13 pF at the input
@@ -64,6 +66,15 @@ Xrb1 VDD sb1 VSS sky130_fd_pr__res_high_po w=0.35 l=29.2
 XMb1 nb IBN sb1 VDD sky130_fd_pr__pfet_01v8 w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08
 XMb2 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38
 
+* Output sink gate filter
+* The sink carries 7 times the diode's noise current, so its gate takes nb through
+* a 3 kHz low-pass, bypassed during reset. XMb6 stays on nb, because on the
+* filtered node the sink's gate-drain capacitance feeds OUT into the fold cascode
+* gate and the open-loop gain falls by 16 dB.
+Xrfn nb nbf VSS sky130_fd_pr__res_high_po w=0.35 l=8024
+Xcfn nbf VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+XMbyp4 nb RST nbf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * Input cascode gate
 * replica of XM2 at its current density above 25 kOhm, so the input drain sits near 0.25 V
 Xrb3 VDD sb3 VSS sky130_fd_pr__res_high_po w=0.35 l=29.2
@@ -72,8 +83,8 @@ XMb4 vcnr vcnr scn VSS sky130_fd_pr__nfet_01v8 w=6.2 l=0.15 ad=1.8 as=1.8 pd=13.
 Xrb4 scn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24.16
 
 * Input cascode gate filter
-Xrfc vcnr vcn VSS sky130_fd_pr__res_high_po w=0.35 l=501.5
-Xcfc vcn VSS sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
+Xrfc vcnr vcn VSS sky130_fd_pr__res_high_po w=0.35 l=8024
+Xcfc vcn VSS sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 XMbyp3 vcnr RST vcn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Fold cascode gate
@@ -85,8 +96,8 @@ XMb6 vbpr nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 p
 * Fold cascode gate filter
 * The fold node capacitance turns cascode gate noise into signal current, and the
 * small bias devices are dominated by flicker noise at 1 MHz. Bypassed during reset.
-Xrfb vbpr vbp VSS sky130_fd_pr__res_high_po w=0.35 l=501.5
-Xcfb vbp VDD sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
+Xrfb vbpr vbp VSS sky130_fd_pr__res_high_po w=0.35 l=8024
+Xcfb vbp VDD sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 XMbyp2 vbpr RST vbp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Power-down pulls
@@ -97,6 +108,7 @@ XMpd4 vbp PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XMpd8 vbpr PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpd5 gmir PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpd6 nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpd10 nbf PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpd7 vcn PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpd9 vcnr PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -109,8 +121,9 @@ Cw_gmir gmir VSS 15f
 Cw_v1 v1 VSS 20f
 Cw_out OUT VSS 100f
 Cw_pgf pgf VSS 10f
-Cw_vdd VDD VSS 100f
+Cw_vdd VDD VSS 325f
 Cw_nb nb VSS 10f
+Cw_nbf nbf VSS 10f
 Cw_vcn vcn VSS 10f
 Cw_vbp vbp VSS 10f
 .ends csa_amp

@@ -107,3 +107,23 @@ output source (110 uA to 100 uA), the buffer (50 uA to 40 uA), the CSA's output
 sink (80 uA to 70 uA, which keeps the output resistance at 90 Ohm at 1 MHz)
 and the VREF divider (10 uA to 5 uA). The INL is 0.10 % at tt and 0.16 % at
 ff_hot, and the active power 2.158 mW at tt.
+
+CSA bias noise inside the shaping band
+--------------------------------------
+
+The fold source (540 uA) and the first-stage load are mirrored 54:1 and 4:1
+from the 10 uA bias input, so every bit of bias noise current is multiplied by
+54 at the fold node, where it competes with the input device's own noise
+current. The first filters (500 kOhm and 2 pF, corner 160 kHz) sat inside the
+shaping band, and the output sink's gate was not filtered at all. The noise
+bench at tt gave 727 e-, with the CSA and bias generators other than the input
+device adding 606 e- in quadrature. The filters on the fold source, the input
+cascode and the fold cascode gates are now 8 MOhm (res_high_po) with about
+6 pF (corner near 3 kHz), the output sink has its own 8 MOhm and 4 pF filter,
+every filter is bypassed while RST is high, and the folded-branch mirror is
+larger (24 um by 1.5 um) for its flicker noise. The ENC at tt fell to 578 e-
+(``noise`` at tt, schematic), and the CSA bias generators other than the input
+device now add under 100 e- in quadrature. Filtering the output sink's gate
+together with the fold-cascode replica first cut the open-loop gain from 110 to
+94 dB, because the sink's gate-drain capacitance coupled CSA_OUT into the
+cascode gate, so the replica keeps the unfiltered gate.

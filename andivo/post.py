@@ -209,8 +209,12 @@ def noise(folder):
 
 
 def wakeup(folder):
-    time, (out, supply, _, _) = load(folder / "wakeup.txt", 4)
+    time, (out, supply, signal_in, csa_out) = load(folder / "wakeup.txt", 4)
     emit("wakeup_us", measure.settling_time(time, out, PD_RELEASE, 2e-3) * 1e6)
+    for name, node in (("in", signal_in), ("csa_out", csa_out)):
+        emit(f"{name}_at_release_v", measure.value_at(time, node, PD_RELEASE))
+        emit(f"{name}_final_v", float(node[-1]))
+        emit(f"{name}_settle_us", measure.settling_time(time, node, PD_RELEASE, 2e-3) * 1e6)
     final = float(supply[-1])
     emit("supply_settle_us", measure.settling_time(time, supply, PD_RELEASE, abs(final) * 0.02) * 1e6)
     time, currents = load(folder / "wakeup_bias.txt", 4)

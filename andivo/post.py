@@ -15,7 +15,7 @@ BOLTZMANN = 1.380649e-23
 # Bench timing, as in the decks
 IMPULSE_AT = 1.0e-6
 IMPULSE_WIDTH = 2e-9
-TRIANGLE_AT = 1.0e-6
+TRIANGLE_AT = 5.0e-6
 PD_RELEASE = 5.0e-6
 BASELINE_FROM = 0.4e-6
 TAIL_DELAY = 2.0e-6
@@ -86,7 +86,7 @@ def impulse_figures(time, out, charge, at=IMPULSE_AT):
 
 
 def pulse(folder):
-    time, (out,) = load(folder / "pulse_impulse.txt", 1)
+    time, (out,) = load(folder / "pulse_out.txt", 1)
     figures = impulse_figures(time, out, PULSE_CHARGE)
     check_level("OUT", figures["baseline_v"], OUT_RANGE)
     for name in ("gain_mv_per_fc", "peak_time_ns", "tau_ns", "shape_error_pct", "tail_pct", "baseline_v"):
@@ -95,8 +95,7 @@ def pulse(folder):
     emit("gain_margin_low_pct", 100 * (figures["gain_mv_per_fc"] / low - 1))
     emit("gain_margin_high_pct", 100 * (1 - figures["gain_mv_per_fc"] / high))
 
-    time, (out,) = load(folder / "pulse_triangle.txt", 1)
-    base = measure.baseline(time, out, BASELINE_FROM, TRIANGLE_AT - 0.05e-6)
+    base = measure.baseline(time, out, TRIANGLE_AT - 0.6e-6, TRIANGLE_AT - 0.05e-6)
     check_level("OUT", base, OUT_RANGE)
     t_peak, height = measure.peak(time, out, base, TRIANGLE_AT, TRIANGLE_AT + 2e-6)
     emit("triangle_peak_mv", height * 1e3)

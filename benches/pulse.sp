@@ -3,7 +3,7 @@ Andivo pulse bench
 .include ../cells/shaper.spice
 .include ../cells/andivo.spice
 
-.param qimp_fc=80 qtri_fc=0
+.param qimp_fc=80 qtri_fc=80
 
 * supply, reference resistor, power-down driver
 VDD vdd 0 {vdd}
@@ -11,11 +11,11 @@ RBIAS vdd ibias 120k
 VPD pd_drive 0 PULSE(0 0 0 1n 1n 1 2)
 RPD pd_drive pd 1k
 
-* detector with a 2 ns impulse or a 430 ns triangle out of IN
+* detector with a 2 ns impulse at 1 us and a 430 ns triangle at 5 us out of IN
 Cdet in 0 10p
 Ileak in 0 1n
 Iimp in 0 PWL(0 0 1u 0 1.0001u {qimp_fc*1f/2n} 1.002u {qimp_fc*1f/2n} 1.0021u 0)
-Itri in 0 PWL(0 0 1u 0 1.001u {2*qtri_fc*1f/430n} 1.431u 0)
+Itri in 0 PWL(0 0 5u 0 5.001u {2*qtri_fc*1f/430n} 5.431u 0)
 
 XDUT in out pd ibias vdd 0 andivo
 CADC out 0 2p
@@ -28,15 +28,10 @@ set num_threads=1
 option reltol=1e-5
 save v(out) v(xdut.rst) v(xdut.csa_out)
 
-* run the impulse, then the triangle, each from its own operating point
-tran 0.5n 4u 0 2n
-wrdata pulse_impulse.txt v(out)
+* run both pulses in one transient so that the operating point is taken once
+tran 0.5n 8u 0 2n
+wrdata pulse_out.txt v(out)
 meas tran rst_v find v(xdut.rst) at=0.9u
 meas tran csa_out_v find v(xdut.csa_out) at=0.9u
-alterparam qimp_fc=0
-alterparam qtri_fc=80
-reset
-tran 0.5n 4u 0 2n
-wrdata pulse_triangle.txt v(out)
 .endc
 .end

@@ -42,6 +42,11 @@ Xrz x1 zc VSS sky130_fd_pr__res_high_po w=1 l=3.1
 Xcc zc OUT sky130_fd_pr__cap_mim_m3_1 w=89.3 l=89.3
 Ccc_bottom OUT VSS 0.42p
 
+* output load, 10 pF with its bottom plate on VSS
+* Above the loop bandwidth the output stage's own noise (xn9, xp10, xrz) reaches OUT through about 1/gm9.
+* This capacitor rolls it off from about 20 MHz and costs about 20 deg of phase margin.
+Xcl OUT VSS sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+
 * power-down clamps
 Xsp_ibn IBN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsp_vbc vbc PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -127,3 +127,16 @@ device now add under 100 e- in quadrature. Filtering the output sink's gate
 together with the fold-cascode replica first cut the open-loop gain from 110 to
 94 dB, because the sink's gate-drain capacitance coupled CSA_OUT into the
 cascode gate, so the replica keeps the unfiltered gate.
+
+SK opamp output noise up to 300 MHz
+-----------------------------------
+
+Above the SK opamp's loop bandwidth (about 7 MHz) its output node sees about
+1/gm of the output device, so the noise of the output device, its source and
+the nulling resistor reached the shaper output flat at 7.7 nV/rtHz up to about
+300 MHz. That band held 23 % of the output noise power, about 336 e- at tt. A
+10 pF capacitor on the opamp output rolls it off from about 20 MHz and brings
+the band to 117 e-, for 20 deg of the opamp's phase margin (99 deg left at tt).
+The slower loop raised the SK peak by about 1.6 %, so the SK resistors went
+from 13.6 to 13.9 kOhm. ENC at tt went from 578 to 487 e- (``noise`` at tt,
+schematic).

@@ -187,11 +187,26 @@ def test_added_noise_is_led_by_rf_and_leakage():
     assert density[0] == pytest.approx(6.63e-28 + 3.20e-28, rel=0.02)
 
 
+def test_pulse_bench_figures(tmp_path, capsys):
+    from andivo.post import pulse
+    t = np.arange(0, 8e-6, 1e-9)
+    height = 2.46e-3 * 80
+    out = 0.8 - height * delta(t - AT - 1e-9, A) / np.exp(-np.pi / 2)
+    # the same channel for 80 fC spread over the 430 ns triangle
+    scale = height * 2 / (430e-9 * np.exp(-np.pi / 2))
+    out = out - scale * triangle(t - 5e-6, A, 430e-9)
+    (tmp_path / "pulse_out.txt").write_text("".join(f"{x:.6e} {y:.9e}\n" for x, y in zip(t, out)))
+    pulse(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_mv_per_fc"]) == pytest.approx(2.46, rel=1e-3)
+    peak = np.max(triangle(np.linspace(0, 2e-6, 20001), A, 430e-9))
+    assert float(printed["triangle_peak_mv"]) == pytest.approx(1e3 * scale * peak, rel=1e-3)
+
+
 def test_false_operating_point_fails(tmp_path):
     from andivo.post import pulse
     for level in (3.7e-6, 2.84):
-        t, out = channel(base=level)
-        for name in ("pulse_impulse.txt", "pulse_triangle.txt"):
-            (tmp_path / name).write_text("".join(f"{x:.6e} {y:.9e}\n" for x, y in zip(t, out)))
+        t, out = channel(base=level, end=8e-6)
+        (tmp_path / "pulse_out.txt").write_text("".join(f"{x:.6e} {y:.9e}\n" for x, y in zip(t, out)))
         with pytest.raises(MeasurementError):
             pulse(tmp_path)

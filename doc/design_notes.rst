@@ -140,3 +140,20 @@ the band to 117 e-, for 20 deg of the opamp's phase margin (99 deg left at tt).
 The slower loop raised the SK peak by about 1.6 %, so the SK resistors went
 from 13.6 to 13.9 kOhm. ENC at tt went from 578 to 487 e- (``noise`` at tt,
 schematic).
+
+ENC held up by the input device's flicker noise
+-----------------------------------------------
+
+With the bias and shaper fixes above, the noise bench gives 487 e- at tt,
+446 e- at ss_cold and 540 e- at ff_hot against the 300 e- limit. The input
+device alone gives 399 e- at tt and 453 e- at ff_hot. A single nfet_01v8 of
+the same size and current (1040 um by 0.5 um at 500 uA), simulated on its own,
+has 5.7 nV/rtHz at 100 kHz and 2.6 nV/rtHz at 1 MHz at its gate, where its
+thermal noise alone is under 1 nV/rtHz, so flicker noise dominates the whole
+shaping band. Four times the gate area lowers the density by a factor of 0.56
+but adds its gate capacitance to the detector's. With the white and flicker
+shares of the input device fitted against its gate capacitance at 500 uA, the
+best total for the input device alone is about 386 e- at tt, near 4 pF of gate.
+An nfet_01v8_lvt of 2080 um by 0.5 um simulated the same way has 1.4 nV/rtHz
+at both frequencies. The specification names nfet_01v8 for the input device,
+so the ENC row stays open with its best figure.

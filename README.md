@@ -16,9 +16,29 @@ The pulse at OUT goes negative from a baseline of about 0.8 V for the electrons 
 
 ## Results
 
-The table gives every row of the specification as the current schematic meets it. Each figure comes from the schematic (estimated wire loads, no extraction) in the run named beside it.
+The table gives every row of the specification as the current schematic meets it. Each figure comes from the schematic (estimated wire loads, no extraction).
 
-RESULTS_TABLE
+| Row | Limit | Value | Corner | Source |
+|---|---|---|---|---|
+| ENC at 10 pF, shaper output | at most 300 e- | 540 e- (open) | ff_hot | schematic |
+| Conversion gain at OUT | 2.125 to 2.875 mV/fC | 2.166 to 2.820 mV/fC | ss_cold, ff_hot | schematic |
+| Integral nonlinearity, 0 to 160 fC | at most 1 % | 0.18 % | ff_hot | schematic |
+| Residual tail 2 us after the peak | at most 0.5 % | 0.10 % | ss_cold | schematic |
+| Residual tail under mismatch, 20 samples | at most 0.5 % | 0.08 % | tt | schematic |
+| Wake-up to OUT within 2 mV | at most 50 us | 16.0 us | ss_cold | schematic |
+| Active power | at most 2.2 mW | 2.159 mW | tt | schematic |
+| Power-down current | at most 2 uA | 0.21 uA | ff_hot | schematic |
+| Shaping time constant 1/a, fitted at OUT | 142.5 to 157.5 ns | 154.5 ns | tt | schematic |
+| Pulse shape error | at most 3 % | 2.18 % | ff_hot | schematic |
+| CSA loop phase margin, RST open and closed | at least 45 deg | 53.8 deg | ff_hot | schematic |
+| PZ stage loop phase margin | at least 45 deg | 63.9 deg | ff_hot | schematic |
+| SK opamp loop phase margin | at least 45 deg | 95.6 deg | ff_hot | schematic |
+| Bias start-up | at most 10 us | 4.6 us | ss_cold | schematic |
+| Model peak against transistors | at most 2 % | not built | | |
+| ENC, stretch | at most 200 e- | 540 e- | ff_hot | schematic |
+| Peaking time, stretch | 212 to 259.2 ns | 243 to 346 ns | ss_cold | schematic |
+
+Every value is the worst over the CI corners (tt at 1.8 V and 27 C, ss_cold at 1.71 V and -40 C, ff_hot at 1.89 V and 85 C) from `signoff run signoff/andivo.toml` on 2026-12-22. The ENC is an estimate from `.noise` integrated from 10 Hz to 1 GHz at the shaper output, with the thermal noise of the res_xhigh_po bodies and the leakage's shot noise added by the noise bench's post script, because ngspice leaves both out. At OUT the same run gives 629 e- at tt, which includes the kT/C of the 2 pF ADC load. The ENC is held up by the flicker noise of the nfet_01v8 input device, which alone gives 453 e- at ff_hot.
 
 Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending` with their reasons.
 

@@ -27,9 +27,9 @@ CSA_OUT_RANGE = (0.3, 1.2)
 
 # Silent res_xhigh_po bodies, nominal values
 RF_OHMS = 25.0e6
-RPZ_OHMS = 417e3
+RPZ_OHMS = 416.5e3
 CF_FARADS = 300e-15
-CD_FARADS = 18.0e-12
+CD_FARADS = 16.8e-12
 LEAKAGE_AMPS = 1e-9
 
 
@@ -184,7 +184,9 @@ def noise(folder):
     check_level("CSA_OUT", float(csa_out[0]), CSA_OUT_RANGE)
     check_level("OUT", float(out[0]), OUT_RANGE)
     frequency, (onoise, inoise) = load(folder / "noise_spectrum.txt", 2)
-    transfer = onoise / np.where(inoise > 0, inoise, np.inf)
+    if np.any(inoise <= 0):
+        raise MeasurementError("the input-referred noise has a zero, so the transfer is unknown")
+    transfer = onoise / inoise
     simulated = measure.integrate_noise(frequency, onoise)
     added = measure.integrate_noise(frequency, transfer * np.sqrt(added_input_noise(frequency, temperature)))
     total = float(np.hypot(simulated, added))

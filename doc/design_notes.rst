@@ -157,3 +157,48 @@ best total for the input device alone is about 386 e- at tt, near 4 pF of gate.
 An nfet_01v8_lvt of 2080 um by 0.5 um simulated the same way has 1.4 nV/rtHz
 at both frequencies. The specification names nfet_01v8 for the input device,
 so the ENC row stays open with its best figure.
+
+Noisy fold-cascode gate in the CSA
+----------------------------------
+
+With the fold cascode's gate fed straight from its bias branch (about 57 kOhm),
+the CSA's input-referred noise at 1 MHz was 9.7 nV/rtHz, because the fold
+node's capacitance turns cascode-gate noise into signal current and the small
+bias devices are dominated by flicker noise even at 1 MHz. A filter on that
+gate, and another on the input cascode's gate, took it to 3.1 nV/rtHz and
+raised the loop's phase margin by 7 deg. Both filters were later moved below
+the band (see the CSA bias noise note).
+
+CSA output resistance
+---------------------
+
+With a 3.3 pF Miller capacitor the CSA's loop crossed over at 6 MHz and its
+closed-loop output resistance at 1 MHz was 146 Ohm, over the 100 Ohm that the
+PZ network allows. The output resistance is about 1/gm2 over the loop gain at
+1 MHz, so the Miller capacitor is 1.6 pF, which puts the crossover near 12 MHz
+and the output resistance at 68 to 90 Ohm over the CI corners.
+
+pzamp slewing at ss_cold
+------------------------
+
+With 35 uA fold sources the pzamp's first stage could not lift its output
+stage's gate fast enough at ss_cold with 8 uA of bias, so the summing node
+departed 148 mV from VREF and the 160 fC peak compressed by 1.5 %. The fold
+sources now carry as much as the tail (45 uA), and the Miller capacitor is
+0.6 pF instead of 1.2 pF.
+
+pzamp recovery after power-down
+-------------------------------
+
+The pzamp's class-AB sink gate follows the first stage's output through a
+coupling capacitor, which holds 1.8 V while powered down. On release the sink
+gate was kicked to -0.6 V, and with 3.7 MOhm and 1.2 pF it took about 25 us to
+recover, which would have failed the start-up row. The coupling is now 0.6 pF
+with 1.67 MOhm, about 1 us.
+
+pzamp mirror flicker noise
+--------------------------
+
+The pzamp's folded-branch mirror (4.5 um2 per device) was its largest noise
+source. At 9 um by 2 um the PZ stage's output noise at 1 MHz fell from 54.6 to
+46.2 nV/rtHz, for about 4 deg of phase margin.

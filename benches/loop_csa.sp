@@ -1,6 +1,6 @@
 * loop_csa
+.include ../cells/pzgain.spice
 
-.param vdd=1.8
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vdd}
 
@@ -12,74 +12,13 @@ VRST rst 0 0
 VREF vref 0 {0.79*vdd}
 
 * Charge amplifier with its real load, loop closed
+* The PZ network returns to VREF, which stands in for the pzamp's virtual ground, so R2 sits idle.
 IBN ibn 0 {(vdd-0.6)/120k}
 Cdet in 0 10p
 Ileak in 0 1n
 Xcsa in csa_out rst pd pdb ibn vdd 0 csa
 Iout 0 csa_out dc 0 ac 1
-Xcda1 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda2 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda3 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda4 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda5 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda6 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda7 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda8 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda9 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda10 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda11 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda12 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda13 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda14 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda15 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda16 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda17 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda18 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda19 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda20 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda21 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda22 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda23 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda24 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda25 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda26 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda27 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda28 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda29 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda30 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda31 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda32 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda33 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda34 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda35 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda36 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda37 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda38 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda39 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda40 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda41 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda42 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda43 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda44 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda45 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda46 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda47 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda48 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda49 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda50 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda51 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda52 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda53 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda54 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda55 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda56 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda57 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda58 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda59 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcda60 csa_out x sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Cbottom csa_out 0 450f
-Xrpz csa_out x 0 sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrd x vref 0 sky130_fd_pr__res_high_po w=1 l=23.5
+Xpz csa_out vref vref 0 pznet
 
 * Same circuit with the loop opened between amplifier and feedback network
 IBNL ibnl 0 {(vdd-0.6)/120k}
@@ -90,69 +29,7 @@ Xamp inal ao rst pd pdb ibnl vddl 0 csa_amp
 Xfeedback inl co rst pd 0 csa_feedback
 Vinj co ao dc 0 ac 0
 Iinj 0 co dc 0 ac 0
-Xcdb1 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb2 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb3 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb4 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb5 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb6 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb7 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb8 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb9 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb10 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb11 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb12 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb13 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb14 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb15 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb16 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb17 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb18 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb19 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb20 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb21 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb22 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb23 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb24 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb25 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb26 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb27 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb28 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb29 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb30 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb31 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb32 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb33 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb34 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb35 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb36 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb37 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb38 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb39 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb40 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb41 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb42 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb43 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb44 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb45 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb46 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb47 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb48 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb49 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb50 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb51 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb52 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb53 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb54 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb55 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb56 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb57 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb58 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb59 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Xcdb60 co xl sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-CbottomL co 0 450f
-XrpzL co xl 0 sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-XrdL xl vref 0 sky130_fd_pr__res_high_po w=1 l=23.5
+XpzL co vref vref 0 pznet
 
 * Feedback capacitor unit alone
 Vunit unit 0 dc 0 ac 0

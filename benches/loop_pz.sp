@@ -1,7 +1,6 @@
 * loop_pz
 .include ../cells/pzgain.spice
 
-.param vdd=1.8
 VDD vdd 0 {vdd}
 VREF vref 0 {0.79*vdd}
 

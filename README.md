@@ -30,7 +30,7 @@ The table gives every row of the specification as the current schematic meets it
 | Power-down current | at most 2 uA | 0.21 uA | ff_hot | schematic |
 | Shaping time constant 1/a, fitted at OUT | 142.5 to 157.5 ns | 154.5 ns | tt | schematic |
 | Pulse shape error | at most 3 % | 2.18 % | ff_hot | schematic |
-| CSA loop phase margin, RST open and closed | at least 45 deg | 53.8 deg | ff_hot | schematic |
+| CSA loop phase margin, RST open and closed | at least 45 deg | 53.6 deg | ff_hot | schematic |
 | PZ stage loop phase margin | at least 45 deg | 63.9 deg | ff_hot | schematic |
 | SK opamp loop phase margin | at least 45 deg | 95.6 deg | ff_hot | schematic |
 | Bias start-up | at most 10 us | 4.6 us | ss_cold | schematic |

@@ -20,8 +20,6 @@ Itri in 0 PWL(0 0 1u 0 1.001u {2*qtri_fc*1f/430n} 1.431u 0)
 XDUT in out pd ibias vdd 0 andivo
 CADC out 0 2p
 
-* start the operating point near the channel's levels, away from the false solutions of res_xhigh_po
-.nodeset v(in)=0.6 v(xdut.csa_out)=0.62 v(xdut.xpz.xnet.x)={0.79*vdd} v(xdut.xpz.sum)={0.79*vdd} v(xdut.pz_out)={0.79*vdd+0.03}
 
 .control
 set num_threads=1

@@ -26,8 +26,6 @@ Iinj 0 out dc 0 ac 0
 XRSK out sk 0 sky130_fd_pr__res_high_po w=0.35 l=14.1
 VSK sk 0 {0.79*vdd+0.031}
 
-* steer the operating point away from the false high-voltage solution of res_xhigh_po
-.nodeset v(sum)={0.79*vdd} v(out)={0.79*vdd+0.03} v(amp)={0.79*vdd+0.03}
 
 .control
 set num_threads=1

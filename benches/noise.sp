@@ -17,8 +17,6 @@ Iimp in 0 dc 0 ac 1 PWL(0 0 1u 0 1.0001u {80f/2n} 1.002u {80f/2n} 1.0021u 0)
 XDUT in out pd ibias vdd 0 andivo
 CADC out 0 2p
 
-* start the operating point near the channel's levels, away from the false solutions of res_xhigh_po
-.nodeset v(in)=0.6 v(xdut.csa_out)=0.62 v(xdut.xpz.xnet.x)={0.79*vdd} v(xdut.xpz.sum)={0.79*vdd} v(xdut.pz_out)={0.79*vdd+0.03}
 
 .control
 set num_threads=1

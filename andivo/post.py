@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from andivo import measure
+from andivo import measure, netlist
 from andivo.measure import MeasurementError
 from andivo.shapes import ELECTRON
 
@@ -25,12 +25,21 @@ LINEARITY_CHARGES = (20e-15, 40e-15, 80e-15, 120e-15, 160e-15)
 OUT_RANGE = (0.3, 1.3)
 CSA_OUT_RANGE = (0.3, 1.2)
 
-# Silent res_xhigh_po bodies, nominal values
-RF_OHMS = 25.0e6
-RPZ_OHMS = 416.5e3
-CF_FARADS = 300e-15
-CD_FARADS = 16.8e-12
 LEAKAGE_AMPS = 1e-9
+
+# Noise groups, first match wins; the input device is XM1 of csa_amp
+NOISE_GROUPS = (
+    ("input_device", "xdut_xcsa_xamp_xm1", True),
+    ("csa_rest", "xdut_xcsa_", False),
+    ("pz_network", "xdut_xpz_xnet_", False),
+    ("pzamp", "xdut_xpz_xamp_", False),
+    ("sk_network", "xdut_xsk_xnet_", False),
+    ("sk_opamp", "xdut_xsk_xamp_", False),
+    ("bias", "xdut_xbias_", False),
+    ("buffer", "xdut_xbuf_", False),
+    ("top_level", "xdut_", False),
+    ("bench", "", False),
+)
 
 
 def load(path, columns):
@@ -133,23 +142,58 @@ def linearity(folder):
     emit("inl_pct", worst)
 
 
-def added_input_noise(frequency, temperature):
+def read_figures(path, names):
+    """Figures printed as 'name = number' in a log, each exactly once."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path} was not written")
+    values = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if equals and name in names:
+            try:
+                values[name] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise MeasurementError(f"{path}: cannot read {line!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def pole_zero_values(folder):
+    """Rf, R_pz, Cf and C_d from the unit counts of the simulated netlist and the units measured at the corner."""
+    text = netlist.read_netlists(folder / "run.sp", folder / "cells.spice")
+    counts = netlist.pole_zero_units(text)
+    resistor, capacitor = netlist.bench_units(text)
+    if resistor != counts["resistor_size"] or capacitor != counts["capacitor_size"]:
+        raise MeasurementError(f"the bench's test units {resistor}, {capacitor} differ from the cells' "
+                               f"{counts['resistor_size']}, {counts['capacitor_size']}")
+    measured = read_figures(folder / "run.log", ("unit_r_ohms", "unit_c_ff"))
+    unit_r, unit_c = measured["unit_r_ohms"], measured["unit_c_ff"] * 1e-15
+    return {"rf": counts["rf"] * unit_r, "rpz": counts["rpz"] * unit_r,
+            "cf": counts["cf"] * unit_c, "cd": counts["cd"] * unit_c, "counts": counts}
+
+
+def added_input_noise(frequency, temperature, values):
     """Input-referred current density squared that ngspice leaves out.
 
     The res_xhigh_po bodies of Rf and R_pz are silent in .noise, and the bench's
     leakage source is noiseless, so their 4kT/R and 2qI are added at IN."""
     four_kt = 4 * BOLTZMANN * (temperature + 273.15)
     omega = 2 * np.pi * frequency
-    rpz_share = np.abs(1j * omega * RPZ_OHMS * CF_FARADS / (1 + 1j * omega * RPZ_OHMS * CD_FARADS)) ** 2
-    return four_kt / RF_OHMS + four_kt / RPZ_OHMS * rpz_share + 2 * ELECTRON * LEAKAGE_AMPS
+    rf, rpz, cf, cd = values["rf"], values["rpz"], values["cf"], values["cd"]
+    rpz_share = np.abs(1j * omega * rpz * cf / (1 + 1j * omega * rpz * cd)) ** 2
+    return four_kt / rf + four_kt / rpz * rpz_share + 2 * ELECTRON * LEAKAGE_AMPS
 
 
 GENERATOR_PARTS = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps",
                    ".rbsb", ".rd", ".rg", ".rs", "_1overf", "_thermal")
 
 
-def generator_shares(path, count=12):
-    """The largest noise generators of an ngspice noise2 print, by instance, as (name, V rms).
+def instance_powers(path):
+    """Integrated noise power at the output of each instance of an ngspice noise2 print, and the total.
 
     A kit device is a subcircuit, so its parts (the MOSFET, or a resistor's body and heads)
     are added in quadrature under the instance that holds them."""
@@ -157,25 +201,52 @@ def generator_shares(path, count=12):
     if not path.exists():
         raise MeasurementError(f"{path} was not written")
     power = {}
+    total = None
     for line in path.read_text().splitlines():
         name, equals, value = line.partition("=")
         name = name.strip()
-        if not equals or not name.startswith("onoise_total") or name == "onoise_total":
-            continue
-        if name.endswith(GENERATOR_PARTS):
+        if not equals or not name.startswith("onoise_total"):
             continue
         try:
             rms = float(value.split()[0])
         except (ValueError, IndexError):
             raise MeasurementError(f"{path}: cannot read {line!r}") from None
+        if name == "onoise_total":
+            total = rms
+            continue
+        if name.endswith(GENERATOR_PARTS):
+            continue
         device = name.removeprefix("onoise_total")[1:]
         path_parts = device.split(".")[1:] or [device]
         instance = "_".join(path_parts[:-1] if len(path_parts) > 1 else path_parts)
         power[instance] = power.get(instance, 0.0) + rms**2
     if not power:
         raise MeasurementError(f"{path} holds no noise generator")
+    if total is None:
+        raise MeasurementError(f"{path} has no onoise_total")
+    return power, total
+
+
+def generator_shares(path, count=12):
+    """The largest noise generators by instance, as (name, V rms)."""
+    power, _ = instance_powers(path)
     shares = sorted(((name, float(np.sqrt(value))) for name, value in power.items()), key=lambda share: -share[1])
     return shares[:count]
+
+
+def group_shares(path):
+    """Noise at the output of each group of NOISE_GROUPS, in V rms, checked against the total."""
+    power, total = instance_powers(path)
+    groups = {name: 0.0 for name, _, _ in NOISE_GROUPS}
+    for instance, value in power.items():
+        for name, prefix, exact in NOISE_GROUPS:
+            if instance == prefix if exact else instance.startswith(prefix):
+                groups[name] += value
+                break
+    summed = np.sqrt(sum(groups.values()))
+    if not np.isclose(summed, total, rtol=0.02):
+        raise MeasurementError(f"the generators add up to {summed:.4g} V, not the total of {total:.4g} V")
+    return {name: float(np.sqrt(value)) for name, value in groups.items()}
 
 
 def noise(folder):
@@ -188,7 +259,9 @@ def noise(folder):
         raise MeasurementError("the input-referred noise has a zero, so the transfer is unknown")
     transfer = onoise / inoise
     simulated = measure.integrate_noise(frequency, onoise)
-    added = measure.integrate_noise(frequency, transfer * np.sqrt(added_input_noise(frequency, temperature)))
+    values = pole_zero_values(folder)
+    added_density = transfer * np.sqrt(added_input_noise(frequency, temperature, values))
+    added = measure.integrate_noise(frequency, added_density)
     total = float(np.hypot(simulated, added))
 
     time, (shaper, out) = load(folder / "noise_impulse.txt", 2)
@@ -197,7 +270,12 @@ def noise(folder):
     gain_shaper = at_shaper["height_v"] / PULSE_CHARGE
     emit("shaper_noise_uv", total * 1e6)
     emit("added_noise_uv", added * 1e6)
-    emit("enc_added_electrons", measure.enc_electrons(added, gain_shaper))
+    counts = values["counts"]
+    for name in ("rf", "cf", "rpz", "cd"):
+        emit(f"{name}_units", counts[name])
+    for name, rms in group_shares(folder / "noise_shares.txt").items():
+        emit(f"enc_group_{name}", measure.enc_electrons(rms, gain_shaper))
+    emit("enc_group_added", measure.enc_electrons(added, gain_shaper))
     for name, rms in generator_shares(folder / "noise_shares.txt"):
         emit(f"enc_share_{name}", measure.enc_electrons(rms, gain_shaper))
     emit("enc_electrons", measure.enc_electrons(total, gain_shaper))

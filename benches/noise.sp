@@ -17,6 +17,12 @@ Iimp in 0 dc 0 ac 1 PWL(0 0 1u 0 1.0001u {80f/2n} 1.002u {80f/2n} 1.0021u 0)
 XDUT in out pd ibias vdd 0 andivo
 CADC out 0 2p
 
+* one resistor unit and one capacitor unit of the pole-zero network, measured at the corner
+Iunit_r 0 unit_r dc 1u
+Xunit_r unit_r 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
+Vunit_c unit_c 0 dc 0 ac 1
+Xunit_c unit_c 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
 
 .control
 set num_threads=1
@@ -29,7 +35,14 @@ let out_v = v(out)
 echo "rst_v = $&rst_v"
 echo "csa_out_v = $&csa_out_v"
 echo "out_v = $&out_v"
+let unit_r_ohms = v(unit_r) / 1u
+echo "unit_r_ohms = $&unit_r_ohms"
 wrdata noise_op.txt v(xdut.csa_out) v(out)
+
+* capacitor unit at 1 MHz
+ac lin 1 1meg 1meg
+let unit_c_ff = -imag(i(vunit_c)) / (2 * pi * 1meg) * 1e15
+echo "unit_c_ff = $&unit_c_ff"
 
 * noise at the shaper output, with each generator's integrated share
 noise v(xdut.sk_out) Iimp dec 20 10 1g 1

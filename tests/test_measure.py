@@ -183,8 +183,40 @@ def test_garbled_noise_shares_fail(tmp_path):
 def test_added_noise_is_led_by_rf_and_leakage():
     from andivo.post import added_input_noise
     # 4kT/25 MOhm at 27 C is 6.6e-28 A2/Hz and 2qI for 1 nA is 3.2e-28 A2/Hz
-    density = added_input_noise(np.array([1e3]), 27.0)
+    values = {"rf": 25e6, "rpz": 416.5e3, "cf": 300e-15, "cd": 16.8e-12}
+    density = added_input_noise(np.array([1e3]), 27.0, values)
     assert density[0] == pytest.approx(6.63e-28 + 3.20e-28, rel=0.02)
+    halved = added_input_noise(np.array([1e3]), 27.0, dict(values, rf=12.5e6))
+    assert halved[0] == pytest.approx(2 * 6.63e-28 + 3.20e-28, rel=0.02)
+
+
+def test_noise_groups_add_up(tmp_path):
+    from andivo.post import group_shares
+    path = tmp_path / "shares.txt"
+    path.write_text(
+        "onoise_total = 4.819e-04\n"
+        "onoise_total.m.xdut.xcsa.xamp.xm1.msky130_fd_pr__nfet_01v8 = 3.0e-04\n"
+        "onoise_total.m.xdut.xcsa.xamp.xm10.msky130_fd_pr__nfet_01v8 = 3.0e-04\n"
+        "onoise_total.m.xdut.xsk.xamp.xn9.msky130_fd_pr__nfet_01v8 = 2.0e-04\n"
+        "onoise_total.m.xdut.xsk.xamp.xn9.msky130_fd_pr__nfet_01v8.id = 1.9e-04\n"
+        "onoise_total_r.xdut.xpz.xnet.xrd.rbody = 1.1e-04\n"
+        "onoise_total_rbias = 1.0e-05\n")
+    groups = group_shares(path)
+    assert groups["input_device"] == pytest.approx(3.0e-4, rel=1e-9)
+    assert groups["csa_rest"] == pytest.approx(3.0e-4, rel=1e-9)
+    assert groups["sk_opamp"] == pytest.approx(2.0e-4, rel=1e-9)
+    assert groups["pz_network"] == pytest.approx(1.1e-4, rel=1e-9)
+    assert groups["bench"] == pytest.approx(1.0e-5, rel=1e-9)
+    assert groups["pzamp"] == 0
+
+
+def test_noise_groups_short_of_total_fail(tmp_path):
+    from andivo.post import group_shares
+    path = tmp_path / "shares.txt"
+    path.write_text("onoise_total = 5.0e-04\n"
+                    "onoise_total.m.xdut.xcsa.xamp.xm1.msky130_fd_pr__nfet_01v8 = 2.5e-04\n")
+    with pytest.raises(MeasurementError):
+        group_shares(path)
 
 
 def test_pulse_bench_figures(tmp_path, capsys):

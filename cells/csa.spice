@@ -3,71 +3,72 @@
 .subckt csa_amp IN OUT RST PD PDB IBN VDD VSS
 
 * Bias diode
-* unit: 10 uA at gm/ID 9, 0.3 V across 30 kOhm of degeneration
+* unit: 10 uA at gm/ID 12, 0.3 V across 30 kOhm of degeneration
 Xrbd VDD sbd VSS sky130_fd_pr__res_high_po w=0.35 l=29.2
-XMbd IBN IBN sbd VDD sky130_fd_pr__pfet_01v8 w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08
+XMbd IBN IBN sbd VDD sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.05 as=3.05 pd=21.58 ps=21.58
 
 * Bias input decoupling
 * The reset bypass switches kick IBN when RST falls, and 1 pF keeps the bias sink's current steady.
 Xcdec IBN VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Source gate filter
-* 8 MOhm and 6 pF put the corner near 3 kHz, far below the shaping band. The
+* 8 MOhm and 12 pF put the corner near 1.7 kHz, far below the shaping band. The
 * filter node sits near 0.2 V, so an NMOS switch driven by RST bypasses the
 * resistor during reset and the sources settle within the reset time.
 Xrfl IBN pgf VSS sky130_fd_pr__res_high_po w=0.35 l=8024
-Xcfl pgf VDD sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
+Xcfl pgf VDD sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
 XMbyp IBN RST pgf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Input device
-* 500 uA at gm/ID 20.8, 520 um2 of gate
-XM1 d1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=104
+* 620 uA in weak inversion, 499 um2 of gate at minimum length for the lowest flicker density
+XM1 d1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 m=512
 
 * Input cascode
-* 500 uA at gm/ID 18, gm near gm1 so the gate-drain overlap counts about twice
-XM2 fold vcn d1 VSS sky130_fd_pr__nfet_01v8 w=6.2 l=0.15 ad=1.8 as=1.8 pd=13.0 ps=13.0 m=50
+* 620 uA, gm near gm1 so the gate-drain overlap counts about twice. The input
+* device's low output resistance turns the cascode's gate noise into signal current,
+* so the cascode is a low-threshold device with 300 um2 of gate for its flicker noise.
+XM2 fold vcn d1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=60
 
 * Fold source
-* 54 units, 540 uA, 0.3 V of degeneration
-Xr3 VDD s3 VSS sky130_fd_pr__res_high_po w=5.73 l=8.18
-XM3 fold pgf s3 VDD sky130_fd_pr__pfet_01v8 w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 m=54
+* 66 units, 660 uA, 0.3 V of degeneration
+Xr3 VDD s3 VSS sky130_fd_pr__res_high_po w=5.73 l=6.73
+XM3 fold pgf s3 VDD sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.05 as=3.05 pd=21.58 ps=21.58 m=66
 
 * Fold cascode
 * 40 uA at gm/ID 15, short channel for a low fold-node capacitance
 XM4 gmir vbp fold VDD sky130_fd_pr__pfet_01v8 w=14.25 l=0.15 ad=4.13 as=4.13 pd=29.08 ps=29.08 m=4
 
 * Folded branch mirror
-* 40 uA at gm/ID 13, 36 um2 of gate for flicker noise, 0.12 V across 3 kOhm
-* Larger gates lower the mirror pole, which costs about 3 degrees of margin.
-Xrm1 msrc1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=11.2
-XMm1 gmir gmir msrc1 VSS sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-Xrm2 msrc2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=11.2
-XMm2 v1 gmir msrc2 VSS sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 40 uA, low-threshold devices for headroom and flicker noise, 0.25 V across 6.25 kOhm
+Xrm1 msrc1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.89
+XMm1 gmir gmir msrc1 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xrm2 msrc2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.89
+XMm2 v1 gmir msrc2 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * First stage load
 * 4 units, 40 uA, 0.3 V of degeneration
 Xr5 VDD s5 VSS sky130_fd_pr__res_high_po w=0.35 l=6.57
-XM5 v1 pgf s5 VDD sky130_fd_pr__pfet_01v8 w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08 m=4
+XM5 v1 pgf s5 VDD sky130_fd_pr__pfet_01v8 w=10.5 l=1 ad=3.05 as=3.05 pd=21.58 ps=21.58 m=4
 
 * Output stage
-* PMOS 70 uA at gm/ID 15, NMOS sink 7 units of the nb diode
+* PMOS 60 uA at gm/ID 15, NMOS sink 12 units of the nb diode
 * The rising edge into C_d is driven by the PMOS, so the sink only carries the slow decay.
 XM6 OUT v1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=13
-XM7 OUT nbf VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38 m=7
+XM7 OUT nbf VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38 m=12
 
 * Miller capacitor and nulling resistor
-* 1.6 pF sets the loop crossover near 10 MHz with 13 pF at the input
-Xrz v1 cz VSS sky130_fd_pr__res_high_po w=1.41 l=5.1
-Xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=27.9 l=27.9
+* 2 pF sets the loop crossover near 12 MHz with 15 pF at the input
+Xrz v1 cz VSS sky130_fd_pr__res_high_po w=1.41 l=11.8
+Xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * NMOS bias
-* one unit, 10 uA at gm/ID 10
-Xrb1 VDD sb1 VSS sky130_fd_pr__res_high_po w=0.35 l=29.2
+* half unit, 5 uA at gm/ID 14
+Xrb1 VDD sb1 VSS sky130_fd_pr__res_high_po w=0.35 l=59.25
 XMb1 nb IBN sb1 VDD sky130_fd_pr__pfet_01v8 w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08
 XMb2 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38
 
 * Output sink gate filter
-* The sink carries 7 times the diode's noise current, so its gate takes nb through
+* The sink carries 12 times the diode's noise current, so its gate takes nb through
 * a 3 kHz low-pass, bypassed during reset. XMb6 stays on nb, because on the
 * filtered node the sink's gate-drain capacitance feeds OUT into the fold cascode
 * gate and the open-loop gain falls by 16 dB.
@@ -76,21 +77,22 @@ Xcfn nbf VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 XMbyp4 nb RST nbf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Input cascode gate
-* replica of XM2 at its current density above 25 kOhm, so the input drain sits near 0.25 V
-Xrb3 VDD sb3 VSS sky130_fd_pr__res_high_po w=0.35 l=29.2
+* replica of XM2 at its current density above 50 kOhm, so the input drain sits near 0.25 V
+Xrb3 VDD sb3 VSS sky130_fd_pr__res_high_po w=0.35 l=59.25
 XMb3 vcnr IBN sb3 VDD sky130_fd_pr__pfet_01v8 w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08
-XMb4 vcnr vcnr scn VSS sky130_fd_pr__nfet_01v8 w=6.2 l=0.15 ad=1.8 as=1.8 pd=13.0 ps=13.0
-Xrb4 scn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24.16
+XMb4 vcnr vcnr scn VSS sky130_fd_pr__nfet_01v8_lvt w=4.84 l=0.5 ad=1.40 as=1.40 pd=10.26 ps=10.26
+Xrb4 scn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=49.21
 
 * Input cascode gate filter
+* 12 pF, because the filter resistor's noise reaches the input drain like the cascode's own
 Xrfc vcnr vcn VSS sky130_fd_pr__res_high_po w=0.35 l=8024
-Xcfc vcn VSS sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
+Xcfc vcn VSS sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
 XMbyp3 vcnr RST vcn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Fold cascode gate
-* replica of XM4 under 55 kOhm, so the fold node sits 0.55 V below VDD
-Xrb5 VDD sb5 VSS sky130_fd_pr__res_high_po w=0.35 l=54.3
-XMb5 vbpr vbpr sb5 VDD sky130_fd_pr__pfet_01v8 w=14.25 l=0.15 ad=4.13 as=4.13 pd=29.08 ps=29.08
+* replica of XM4 under 130 kOhm, so the fold node sits 0.65 V below VDD
+Xrb5 VDD sb5 VSS sky130_fd_pr__res_high_po w=0.35 l=129.49
+XMb5 vbpr vbpr sb5 VDD sky130_fd_pr__pfet_01v8 w=7.125 l=0.15 ad=2.07 as=2.07 pd=14.83 ps=14.83
 XMb6 vbpr nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38
 
 * Fold cascode gate filter
@@ -119,9 +121,9 @@ Cw_d1 d1 VSS 30f
 Cw_fold fold VSS 30f
 Cw_gmir gmir VSS 15f
 Cw_v1 v1 VSS 20f
-Cw_out OUT VSS 100f
+Cw_out OUT VSS 110f
 Cw_pgf pgf VSS 10f
-Cw_vdd VDD VSS 325f
+Cw_vdd VDD VSS 475f
 Cw_nb nb VSS 10f
 Cw_nbf nbf VSS 10f
 Cw_vcn vcn VSS 10f

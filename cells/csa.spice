@@ -27,7 +27,7 @@ XM1 d1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 
 * 620 uA, gm near gm1 so the gate-drain overlap counts about twice. The input
 * device's low output resistance turns the cascode's gate noise into signal current,
 * so the cascode is a low-threshold device with 300 um2 of gate for its flicker noise.
-XM2 fold vcn d1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=60
+XM2 fold vcn d1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=60
 
 * Fold source
 * 66 units, 660 uA, 0.3 V of degeneration
@@ -80,7 +80,7 @@ XMbyp4 nb RST nbf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 * replica of XM2 at its current density above 50 kOhm, so the input drain sits near 0.25 V
 Xrb3 VDD sb3 VSS sky130_fd_pr__res_high_po w=0.35 l=59.25
 XMb3 vcnr IBN sb3 VDD sky130_fd_pr__pfet_01v8 w=5.25 l=1 ad=1.52 as=1.52 pd=11.08 ps=11.08
-XMb4 vcnr vcnr scn VSS sky130_fd_pr__nfet_01v8_lvt w=4.84 l=0.25 ad=1.40 as=1.40 pd=10.26 ps=10.26
+XMb4 vcnr vcnr scn VSS sky130_fd_pr__nfet_01v8_lvt w=4.84 l=0.5 ad=1.40 as=1.40 pd=10.26 ps=10.26
 Xrb4 scn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=49.21
 
 * Input cascode gate filter

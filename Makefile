@@ -6,7 +6,7 @@ BENCH ?= pulse
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables cases bench test signoff check clean
+.PHONY: all tables cases bench test signoff check clean enc-record crossings
 
 all: check
 
@@ -18,6 +18,14 @@ cases:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ENC attempt record: make enc-record ATTEMPT=N STATE="what changed"
+enc-record:
+	@test -n "$(ATTEMPT)" -a -n "$(STATE)" || { echo "set ATTEMPT and STATE"; exit 1; }
+	$(PYTHON) tools/record.py --bench noise --corners tt,ss_cold,ff_hot \
+		--title "ENC attempt $(ATTEMPT)" --state "$(STATE)" \
+		--command "make enc-record ATTEMPT=$(ATTEMPT) STATE=" \
+		--out doc/records/enc_attempt_$(ATTEMPT).txt
 
 test:
 	$(PYTHON) -m pytest -q tests

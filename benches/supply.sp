@@ -16,9 +16,44 @@ Ileak in 0 1n
 XDUT in out pd ibias vdd 0 andivo
 CADC out 0 2p
 
+* the same blocks joined at the top of the deck on their own supply, active, for each block's current
+VDDS vdds 0 {vdd}
+RBIASS vdds ibias_s 120k
+Cdet_s in_s 0 10p
+Ileak_s in_s 0 1n
+Xbias_s ibias_s 0 pdb_s rst_s vref_s ib_csa_s ib_pz_s ib_sk_s ib_buf_s vdds 0 bias
+Xcsa_s in_s csa_out_s rst_s 0 pdb_s ib_csa_s vdds 0 csa
+Xpz_s csa_out_s pz_out_s vref_s 0 pdb_s ib_pz_s vdds 0 pzgain
+Xsk_s pz_out_s sk_out_s 0 pdb_s ib_sk_s vdds 0 shaper
+Xbuf_s sk_out_s out_s 0 pdb_s ib_buf_s vdds 0 buffer
+CADC_s out_s 0 2p
+.probe i(Xbias_s,10) i(Xcsa_s,7) i(Xpz_s,7) i(Xsk_s,6) i(Xbuf_s,6) i(RBIASS,1)
+
 
 .control
 set num_threads=1
+
+* each block's supply current at the operating point
+save all
+op
+let csa_ua = xcsa_s:vdd#branch * 1e6
+let pzgain_ua = xpz_s:vdd#branch * 1e6
+let shaper_ua = xsk_s:vdd#branch * 1e6
+let buffer_ua = xbuf_s:vdd#branch * 1e6
+let bias_ua = xbias_s:vdd#branch * 1e6
+let reference_ua = rbiass:n1#branch * 1e6
+let blocks_ua = csa_ua + pzgain_ua + shaper_ua + buffer_ua + bias_ua + reference_ua
+let idd_op = vdd#branch
+let channel_ua = -1e6 * idd_op
+let split_error_pct = 100 * (blocks_ua - channel_ua) / channel_ua
+echo "csa_ua = $&csa_ua"
+echo "pzgain_ua = $&pzgain_ua"
+echo "shaper_ua = $&shaper_ua"
+echo "buffer_ua = $&buffer_ua"
+echo "bias_ua = $&bias_ua"
+echo "reference_ua = $&reference_ua"
+echo "split_error_pct = $&split_error_pct"
+delete all
 save v(vdd) i(VDD) v(xdut.pz_out) v(xdut.csa_out) v(xdut.xpz.xnet.x) v(xdut.rst)
 tran 10n 120u 0 50n
 

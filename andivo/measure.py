@@ -32,6 +32,15 @@ def baseline(time, value, start, stop):
     return float(np.mean(value[window]))
 
 
+def slope(time, value, start, stop):
+    """Straight-line slope of value between start and stop, in units per second."""
+    time, value = check_waveform(time, value)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 3:
+        raise MeasurementError(f"no slope samples between {start} and {stop}")
+    return float(np.polyfit(time[window] - start, value[window], 1)[0])
+
+
 def peak(time, value, base, start, stop, sign=-1):
     """Time and height of the extreme of sign after start, refined by a parabola."""
     time, value = check_waveform(time, value)

@@ -23,6 +23,7 @@ PULSE_CHARGE = 80e-15
 GAIN_LIMITS = (2.125, 2.875)
 LINEARITY_CHARGES = (20e-15, 40e-15, 80e-15, 120e-15, 160e-15)
 OUT_RANGE = (0.3, 1.3)
+BASELINE_DRIFT = 200.0
 CSA_OUT_RANGE = (0.3, 1.2)
 
 LEAKAGE_AMPS = 1e-9
@@ -77,6 +78,15 @@ def check_level(name, value, bounds):
         raise MeasurementError(f"{name} idles at {value:.4g} V, outside {low} to {high} V")
 
 
+def check_settled(name, time, value, start, stop):
+    """Fail on a baseline that drifts, the mark of an operating point that was not reached."""
+    drift = measure.slope(time, value, start, stop)
+    if abs(drift) > BASELINE_DRIFT:
+        raise MeasurementError(f"{name} drifts by {drift * 1e-3:.3g} mV/us before the pulse, "
+                               f"over {BASELINE_DRIFT * 1e-3:g} mV/us: the operating point was not settled")
+    return drift
+
+
 def impulse_figures(time, out, charge, at=IMPULSE_AT):
     base = measure.baseline(time, out, BASELINE_FROM, at - 0.05e-6)
     start = at + IMPULSE_WIDTH / 2
@@ -98,11 +108,13 @@ def pulse(folder):
     time, (out,) = load(folder / "pulse_out.txt", 1)
     figures = impulse_figures(time, out, PULSE_CHARGE)
     check_level("OUT", figures["baseline_v"], OUT_RANGE)
+    drift = check_settled("OUT", time, out, BASELINE_FROM, IMPULSE_AT - 0.05e-6)
     for name in ("gain_mv_per_fc", "peak_time_ns", "tau_ns", "shape_error_pct", "tail_pct", "baseline_v"):
         emit(name, figures[name])
     low, high = GAIN_LIMITS
     emit("gain_margin_low_pct", 100 * (figures["gain_mv_per_fc"] / low - 1))
     emit("gain_margin_high_pct", 100 * (1 - figures["gain_mv_per_fc"] / high))
+    emit("baseline_drift_mv_per_us", drift * 1e-3)
 
     base = measure.baseline(time, out, TRIANGLE_AT - 0.6e-6, TRIANGLE_AT - 0.05e-6)
     check_level("OUT", base, OUT_RANGE)
@@ -122,6 +134,7 @@ def linearity(folder):
             pz_driver, pz_sink, sk_source, sk_sink, sk_fold, sk_cascode, sk_mirror = (np.abs(c) for c in columns[6:])
             base = measure.baseline(time, out, BASELINE_FROM, IMPULSE_AT - 0.05e-6)
             check_level("OUT", base, OUT_RANGE)
+            check_settled("OUT", time, out, BASELINE_FROM, IMPULSE_AT - 0.05e-6)
             check_level("CSA_OUT", measure.baseline(time, csa_out, BASELINE_FROM, IMPULSE_AT - 0.05e-6), CSA_OUT_RANGE)
             _, height = measure.peak(time, out, base, IMPULSE_AT, IMPULSE_AT + 2e-6)
             heights.append(height)

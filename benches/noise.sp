@@ -27,6 +27,11 @@ Xunit_c unit_c 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 .control
 set num_threads=1
 
+* reach the operating point by a transient from an unpowered start
+* Newton and source stepping can land on a false solution with IN below VSS, and at
+* reltol 1e-5 they can fail into a 10 us transient that leaves the baseline drifting.
+optran 0 0 0 100n 200u 0
+
 * print the states that the noise run depends on
 op
 let rst_v = v(xdut.rst)

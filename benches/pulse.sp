@@ -23,6 +23,11 @@ CADC out 0 2p
 
 .control
 set num_threads=1
+
+* reach the operating point by a transient from an unpowered start
+* Newton and source stepping can land on a false solution with IN below VSS, and at
+* reltol 1e-5 they can fail into a 10 us transient that leaves the baseline drifting.
+optran 0 0 0 100n 200u 0
 option reltol=1e-5
 save v(out) v(xdut.rst) v(xdut.csa_out)
 

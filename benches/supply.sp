@@ -33,6 +33,11 @@ CADC_s out_s 0 2p
 .control
 set num_threads=1
 
+* reach the operating point by a transient from an unpowered start
+* Newton and source stepping can land on a false solution with IN below VSS, and at
+* reltol 1e-5 they can fail into a 10 us transient that leaves the baseline drifting.
+optran 0 0 0 100n 200u 0
+
 * each block's supply current at the operating point
 save all
 op

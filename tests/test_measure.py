@@ -242,3 +242,26 @@ def test_false_operating_point_fails(tmp_path):
         (tmp_path / "pulse_out.txt").write_text("".join(f"{x:.6e} {y:.9e}\n" for x, y in zip(t, out)))
         with pytest.raises(MeasurementError):
             pulse(tmp_path)
+
+
+def test_slope_of_ramp_in_both_signs():
+    t = np.linspace(0, 1e-6, 1001)
+    assert measure.slope(t, 0.8 + 50.0 * t, 0.2e-6, 0.9e-6) == pytest.approx(50.0, rel=1e-6)
+    assert measure.slope(t, 0.8 - 50.0 * t, 0.2e-6, 0.9e-6) == pytest.approx(-50.0, rel=1e-6)
+
+
+def test_drifting_baseline_fails(tmp_path, capsys):
+    from andivo.post import pulse
+    t = np.arange(0, 8e-6, 1e-9)
+    height = 2.46e-3 * 80
+    out = 0.8 - height * delta(t - AT - 1e-9, A) / np.exp(-np.pi / 2)
+    out = out - height * 2 / (430e-9 * np.exp(-np.pi / 2)) * triangle(t - 5e-6, A, 430e-9)
+    path = tmp_path / "pulse_out.txt"
+    path.write_text("".join(f"{x:.6e} {y:.9e}\n" for x, y in zip(t, out)))
+    pulse(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert abs(float(printed["baseline_drift_mv_per_us"])) < 1e-6
+    # 1.2 mV/us, as a transient fallback left it
+    path.write_text("".join(f"{x:.6e} {y:.9e}\n" for x, y in zip(t, out + 1.2e3 * t)))
+    with pytest.raises(MeasurementError, match="drifts"):
+        pulse(tmp_path)

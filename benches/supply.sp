@@ -38,29 +38,30 @@ set num_threads=1
 * reltol 1e-5 they can fail into a 10 us transient that leaves the baseline drifting.
 optran 0 0 0 100n 200u 0
 
-* each block's supply current at the operating point
-save all
-op
-let csa_ua = xcsa_s:vdd#branch * 1e6
-let pzgain_ua = xpz_s:vdd#branch * 1e6
-let shaper_ua = xsk_s:vdd#branch * 1e6
-let buffer_ua = xbuf_s:vdd#branch * 1e6
-let bias_ua = xbias_s:vdd#branch * 1e6
-let reference_ua = rbiass:n1#branch * 1e6
-let blocks_ua = csa_ua + pzgain_ua + shaper_ua + buffer_ua + bias_ua + reference_ua
-let idd_op = vdd#branch
-let channel_ua = -1e6 * idd_op
-let split_error_pct = 100 * (blocks_ua - channel_ua) / channel_ua
+save v(vdd) i(VDD) i(VDDS) v(xdut.pz_out) v(xdut.csa_out) v(xdut.xpz.xnet.x) v(xdut.rst)
++ xcsa_s:vdd#branch xpz_s:vdd#branch xsk_s:vdd#branch xbuf_s:vdd#branch xbias_s:vdd#branch rbiass:n1#branch
+tran 10n 120u 0 50n
+
+* each block's supply current while the channel idles
+meas tran csa_a avg xcsa_s:vdd#branch from=8u to=10u
+meas tran pzgain_a avg xpz_s:vdd#branch from=8u to=10u
+meas tran shaper_a avg xsk_s:vdd#branch from=8u to=10u
+meas tran buffer_a avg xbuf_s:vdd#branch from=8u to=10u
+meas tran bias_a avg xbias_s:vdd#branch from=8u to=10u
+meas tran reference_a avg rbiass:n1#branch from=8u to=10u
+meas tran split_a avg i(VDDS) from=8u to=10u
+let csa_ua = csa_a * 1e6
+let pzgain_ua = pzgain_a * 1e6
+let shaper_ua = shaper_a * 1e6
+let buffer_ua = buffer_a * 1e6
+let bias_ua = bias_a * 1e6
+let reference_ua = reference_a * 1e6
 echo "csa_ua = $&csa_ua"
 echo "pzgain_ua = $&pzgain_ua"
 echo "shaper_ua = $&shaper_ua"
 echo "buffer_ua = $&buffer_ua"
 echo "bias_ua = $&bias_ua"
 echo "reference_ua = $&reference_ua"
-echo "split_error_pct = $&split_error_pct"
-delete all
-save v(vdd) i(VDD) v(xdut.pz_out) v(xdut.csa_out) v(xdut.xpz.xnet.x) v(xdut.rst)
-tran 10n 120u 0 50n
 
 * active power from the idle channel, power-down current after 100 us held
 meas tran idd_active avg i(VDD) from=8u to=10u
@@ -70,6 +71,10 @@ let active_mw = -idd_active * vdd_v * 1e3
 let pd_ua = -idd_pd * 1e6
 echo "active_mw = $&active_mw"
 echo "pd_ua = $&pd_ua"
+
+* the joined blocks against the channel
+let split_error_pct = 100 * (split_a / idd_active - 1)
+echo "split_error_pct = $&split_error_pct"
 
 * pzamp output and R_pz current in power-down
 meas tran pz_out_pd_v avg v(xdut.pz_out) from=110u to=120u

@@ -30,6 +30,15 @@ enc-record:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Crossings outside CI: make crossings STATE="what the design is"
+CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,ff_hot_high_rc,ss_cold_high_supply_low_rc
+crossings:
+	@test -n "$(STATE)" || { echo "set STATE"; exit 1; }
+	$(PYTHON) tools/record.py --config crossings/andivo_crossings.toml \
+		--bench loop_csa loop_pz loop_sk bias_start pulse linearity wakeup supply --corners $(CROSSINGS) -j 4 \
+		--title "Crossings outside CI" --state "$(STATE)" --command "make crossings STATE=" \
+		--out doc/records/crossings.txt
+
 signoff:
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

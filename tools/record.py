@@ -61,13 +61,14 @@ def main(argv=None):
     lines = [HEADER, "", args.title, "",
              f"Design state: commit {commit}{' with uncommitted changes to the sources' if dirty else ''}. {args.state}",
              f"Command: {args.command}",
-             f"Run on: {datetime.date.today().isoformat()}, with {' '.join(['signoff sim', args.config, *args.bench, '--corner', args.corners])}",
+             f"Run on: {datetime.date.today().isoformat()}, with signoff sim {args.config} BENCH --corner {args.corners} --samples 0 for each bench",
              ""]
     missing = 0
     for bench in args.bench:
         work = args.work / f"{args.out.stem}.{bench}"
         print(f"running {bench} at {args.corners}", flush=True)
-        command = ["signoff", "sim", args.config, bench, "--corner", args.corners, "-j", args.cores, "--out", str(work)]
+        command = ["signoff", "sim", args.config, bench, "--corner", args.corners, "--samples", "0",
+                   "-j", args.cores, "--out", str(work)]
         result = subprocess.run(command, capture_output=True, text=True)
         verdicts = [line for line in result.stdout.splitlines() if line.startswith("row ")]
         for corner in corners:

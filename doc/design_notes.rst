@@ -19,9 +19,12 @@ hand. The post script ``andivo.post noise`` takes the transfer from the input
 current to the shaper output as onoise over inoise, and integrates it against
 the input-referred density 4kT/Rf for Rf, 4kT/R_pz times the share of R_pz's
 current that reaches the CR stage, and 2qI for the 1 nA leakage, whose bench
-source is noiseless. Nominal Rf (25 MOhm), R_pz, Cf and C_d are used, so at the
-res corners the Rf line is off by the corner's resistor spread, about 5 % of a
-minor contributor.
+source is noiseless. Rf, R_pz, Cf and C_d are counted from the simulated
+netlist (the Rf and R_pz strings and the Cf and C_d banks) and multiplied by one
+resistor unit and one capacitor unit that the noise deck measures at its
+corner. The script fails when a string is branched, when the units differ in
+size from each other or from the deck's test units, or when an element has no
+units, so a change of unit count moves the added figure with it.
 
 VREF bypass did not conduct near VSS
 ------------------------------------
@@ -202,3 +205,44 @@ pzamp mirror flicker noise
 The pzamp's folded-branch mirror (4.5 um2 per device) was its largest noise
 source. At 9 um by 2 um the PZ stage's output noise at 1 MHz fell from 54.6 to
 46.2 nV/rtHz, for about 4 deg of phase margin.
+
+False operating points of the channel benches
+---------------------------------------------
+
+With 20 fixed-seed mismatch samples of the pulse bench at ff_hot, sample 10
+converged by source stepping to a state with IN at -0.54 V and CSA_OUT at
+-1.0 V, which gave no pulse. With a nodeset on IN and CSA_OUT that sample
+converged, but samples 11 and 19 then failed source stepping at reltol 1e-5 and
+fell back to ngspice's 10 us transient operating point, whose state still
+drifted by 1.1 to 1.2 mV/us, so sample 19 read a tail of 0.96 %. The pulse,
+linearity, noise and supply decks now set ``optran 0 0 0 100n 200u 0``, so
+every operating point is the end of a 200 us transient from an unpowered
+start, which follows the circuit's own start-up (bias, reset timer, CSA reset)
+and cannot settle on a solution the circuit never reaches. All 21 runs at
+ff_hot then gave a flat baseline (6e-6 mV/us) and tails of 0.004 to 0.072 %
+(``signoff sim signoff/andivo.toml pulse --corner ff_hot --samples 20``). The
+pulse and linearity post scripts fail any run whose baseline drifts by more
+than 0.2 mV/us before the pulse, and the level checks stay as they were.
+
+Block currents from a transient operating point
+-----------------------------------------------
+
+The supply bench measures each block's current in a copy of the channel whose
+blocks are joined at the top of the deck on their own supply, with ``.probe``
+on each block's VDD pin. Read from the transient operating point, the copy
+drew 10 % more than the channel at ss_cold with identical node voltages, so
+the branch currents of that point are not trustworthy. The currents are now
+averaged over the same idle window (8 to 10 us) as the active power, where
+the copy and the channel agree to 0.0001 %.
+
+VREF filter resistance
+----------------------
+
+VREF's noise reaches the shaper output with a gain of one at low frequency,
+because C_d blocks the R_d path and the pzamp is then a follower. Raising the
+VREF filter resistor from 90 kOhm to 1 MOhm (corner 5 kHz) moved the noise
+below the band but not out of the integral, which runs from 10 Hz: the bias
+group stayed at 68 e- at ss_cold and 79 e- at ff_hot, the filter resistor's own
+share rose from 24 to 29 e-, and the wake-up grew from 16 to 21 us. The filter
+stays at 90 kOhm and 30 pF. The VREF noise is about the kT/C of the filter
+capacitor and only a larger capacitor lowers it.

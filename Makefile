@@ -6,7 +6,7 @@ BENCH ?= pulse
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables cases bench test signoff check clean
+.PHONY: all tables cases bench test signoff check clean enc-record crossings
 
 all: check
 
@@ -19,8 +19,25 @@ cases:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# ENC attempt record: make enc-record ATTEMPT=N STATE="what changed"
+enc-record:
+	@test -n "$(ATTEMPT)" -a -n "$(STATE)" || { echo "set ATTEMPT and STATE"; exit 1; }
+	$(PYTHON) tools/record.py --bench noise --corners tt,ss_cold,ff_hot \
+		--title "ENC attempt $(ATTEMPT)" --state "$(STATE)" \
+		--command "make enc-record ATTEMPT=$(ATTEMPT) STATE=" \
+		--out doc/records/enc_attempt_$(ATTEMPT).txt
+
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Crossings outside CI: make crossings STATE="what the design is"
+CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,ff_hot_high_rc,ss_cold_high_supply_low_rc
+crossings:
+	@test -n "$(STATE)" || { echo "set STATE"; exit 1; }
+	$(PYTHON) tools/record.py --config crossings/andivo_crossings.toml \
+		--bench loop_csa loop_pz loop_sk bias_start pulse linearity wakeup supply --corners $(CROSSINGS) -j 4 \
+		--title "Crossings outside CI" --state "$(STATE)" --command "make crossings STATE=" \
+		--out doc/records/crossings.txt
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -90,8 +90,8 @@ Xcfc vcn VSS sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
 XMbyp3 vcnr RST vcn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Fold cascode gate
-* replica of XM4 under 130 kOhm, so the fold node sits 0.65 V below VDD
-Xrb5 VDD sb5 VSS sky130_fd_pr__res_high_po w=0.35 l=129.49
+* replica of XM4 under 110 kOhm, so the fold node sits 0.55 V below VDD
+Xrb5 VDD sb5 VSS sky130_fd_pr__res_high_po w=0.35 l=109.42
 XMb5 vbpr vbpr sb5 VDD sky130_fd_pr__pfet_01v8 w=7.125 l=0.15 ad=2.07 as=2.07 pd=14.83 ps=14.83
 XMb6 vbpr nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38
 

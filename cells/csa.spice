@@ -13,7 +13,7 @@ Xcdec IBN VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Source gate filter
 * 8 MOhm and 12 pF put the corner near 1.7 kHz, far below the shaping band. The
-* filter node sits near 0.2 V, so an NMOS switch driven by RST bypasses the
+* filter node sits between 0.1 and 0.45 V, so an NMOS switch driven by RST bypasses the
 * resistor during reset and the sources settle within the reset time.
 Xrfl IBN pgf VSS sky130_fd_pr__res_high_po w=0.35 l=8024
 Xcfl pgf VDD sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
@@ -57,7 +57,8 @@ XM6 OUT v1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=
 XM7 OUT nbf VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38 m=12
 
 * Miller capacitor and nulling resistor
-* 1.6 pF sets the loop crossover near 13 MHz with 16 pF at the input
+* 1.6 pF sets the loop crossover near 17 MHz with 15 pF at the input, and 3 kOhm,
+* about twice 1/gm of XM6, puts the zero in the left half plane.
 Xrz v1 cz VSS sky130_fd_pr__res_high_po w=1.41 l=11.8
 Xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 
@@ -115,9 +116,10 @@ XMpd7 vcn PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XMpd9 vcnr PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Estimated wire loads
+* 512-finger input array on IN and d1
 * MIM bottom plates at 0.05 fF/um2: Miller capacitor on OUT, filter capacitors on VDD and VSS
-Cw_in IN VSS 100f
-Cw_d1 d1 VSS 30f
+Cw_in IN VSS 150f
+Cw_d1 d1 VSS 60f
 Cw_fold fold VSS 30f
 Cw_gmir gmir VSS 15f
 Cw_v1 v1 VSS 20f
@@ -140,8 +142,8 @@ Cw_cf OUT VSS 10f
 * Feedback resistor
 * 60 units of 417 kOhm in series, 25 MOhm. The body capacitance of the string
 * speeds the decay, so C_d needs about 56 units rather than 60. Fitted decay of
-* a 10 fC step with the PZ network attached: tau_f = 7.01 us at tt (N = 56.1),
-* 9.10 us at ss_cold (N = 55.9) and 5.25 us at ff_hot (N = 56.4).
+* a 10 fC step with the PZ network attached: tau_f = 7.10 us at tt (N = 56.8),
+* 9.12 us at ss_cold (N = 56.0) and 5.26 us at ff_hot (N = 56.5).
 Xrf1 OUT rf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
 Xrf2 rf1 rf2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
 Xrf3 rf2 rf3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5

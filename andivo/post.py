@@ -117,9 +117,10 @@ def linearity(folder):
         heights = []
         for charge in LINEARITY_CHARGES:
             label = f"{shape}_{round(charge / 1e-15)}"
-            time, columns = load(folder / f"lin_{label}.txt", 13)
+            time, columns = load(folder / f"lin_{label}.txt", 16)
             out, csa_out, pz_out, sk_out, summing, vref = columns[:6]
-            pz_driver, pz_sink, sk_source, sk_sink, sk_fold, sk_cascode, sk_mirror = (np.abs(c) for c in columns[6:])
+            pz_driver, pz_sink, sk_source, sk_sink, sk_fold, sk_cascode, sk_mirror, sk_source_gm, sk_x1, sk_gate = (
+                np.abs(c) for c in columns[6:])
             base = measure.baseline(time, out, BASELINE_FROM, IMPULSE_AT - 0.05e-6)
             check_level("OUT", base, OUT_RANGE)
             check_level("CSA_OUT", measure.baseline(time, csa_out, BASELINE_FROM, IMPULSE_AT - 0.05e-6), CSA_OUT_RANGE)
@@ -134,7 +135,10 @@ def linearity(folder):
             rest = time < IMPULSE_AT
             emit(f"pz_sink_peak_{label}_ua", 1e6 * float(np.max(pz_sink)))
             emit(f"pz_driver_least_{label}_pct", 100 * float(np.min(pz_driver) / np.mean(pz_driver[rest])))
-            emit(f"sk_source_margin_{label}", float(np.mean(sk_source[rest]) / np.max(sk_source - sk_sink)))
+            x1_rest, gate_rest = np.mean(sk_x1[rest]), np.mean(sk_gate[rest])
+            coupling = np.clip((gate_rest - np.min(sk_gate)) / max(x1_rest - np.min(sk_x1), 1e-6), 0.0, 1.0)
+            source_available = np.mean(sk_source[rest]) + np.mean(sk_source_gm[rest]) * coupling * x1_rest
+            emit(f"sk_source_margin_{label}", float(source_available / np.max(sk_source - sk_sink)))
             emit(f"sk_slew_margin_{label}", float(np.mean(sk_fold[rest]) / np.max(sk_cascode - sk_mirror)))
         inl = 100 * measure.nonlinearity(np.array(LINEARITY_CHARGES) / 1e-15, heights)
         emit(f"inl_{shape}_pct", inl)

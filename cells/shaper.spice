@@ -2,9 +2,9 @@
 
 .subckt sknet IN N2 OUT VSS
 
-* input resistors, 13.9 kOhm each, shortened from 15 kOhm for the opamp bandwidth and output load
-Xr1 IN n1 VSS sky130_fd_pr__res_high_po w=1 l=41.6
-Xr2 n1 N2 VSS sky130_fd_pr__res_high_po w=1 l=41.6
+* input resistors, 13.6 kOhm each, shortened from 15 kOhm for the opamp bandwidth and output load
+Xr1 IN n1 VSS sky130_fd_pr__res_high_po w=1 l=40.8
+Xr2 n1 N2 VSS sky130_fd_pr__res_high_po w=1 l=40.8
 
 * feedback capacitor C, bottom plate on the driven output
 Xc1 n1 OUT sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6

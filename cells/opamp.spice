@@ -16,12 +16,12 @@ Xcf vfp VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 Xpn nb IBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* cascode gate, 3 uA through a diode at the cascode density and 168 kOhm
+* cascode gate, 3 uA through a diode at the cascode density and 158 kOhm
 * The drop across the resistor sets the fold sources' VSD, so it tracks the cascodes over corners.
 Xpc vd vd VDD VDD sky130_fd_pr__pfet_01v8 w=2.25 l=0.5 ad=0.652 as=0.652 pd=5.08 ps=5.08
-Xrc vd vbc VSS sky130_fd_pr__res_high_po w=0.35 l=160
+Xrc vd vbc VSS sky130_fd_pr__res_high_po w=0.35 l=150
 Xnc vbc nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* filter, 2 pF to VDD with the 168 kOhm for a corner near 500 kHz
+* filter, 2 pF to VDD with the 158 kOhm for a corner near 500 kHz
 Xcc_vbc vbc VDD sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * output source gate bias, 2.5 uA into a diode at a tenth of the source

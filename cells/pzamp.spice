@@ -26,7 +26,8 @@ XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps
 * The resistor sets the fold sources' headroom and tracks their degeneration.
 XMNC VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMPC VCP VCP SPC VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRPC VDD SPC VSS sky130_fd_pr__res_high_po w=0.35 l=235
+XRPC1 VDD VCL VSS sky130_fd_pr__res_high_po w=0.35 l=78.3
+XRPC2 VCL SPC VSS sky130_fd_pr__res_high_po w=0.35 l=156.7
 
 * input pair
 * tail, 14 x VBN behind a low-pass, so that the bias diode's noise stays out of the band
@@ -54,6 +55,12 @@ XRP2A VDD SP2 VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
 XRP2B VDD SP2 VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
 XRP2C VDD SP2 VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
 XRP2D VDD SP2 VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+* fold clamps, off at rest
+* When the pair switches hard, the starved side's fold node falls about 0.2 V and its clamp
+* feeds the rest of the tail, so the other side's whole source current reaches OUT1.
+XMK1 VDD VCL F1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMK2 VDD VCL F2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * cascodes, 5 uA
 XMC1 MIR VCP F1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMC2 OUT1 VCP F2 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -28,6 +28,12 @@ XMNC VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58
 XMPC VCP VCP SPC VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRPC1 VDD VCL VSS sky130_fd_pr__res_high_po w=0.35 l=78.3
 XRPC2 VCL SPC VSS sky130_fd_pr__res_high_po w=0.35 l=156.7
+* cascode gate low-pass, so that the bias branch's noise stays out of the band
+XRCG VCP VCG VSS sky130_fd_pr__res_high_po w=0.35 l=360
+XCCG1 VCG VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCCG2 VCG VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCCG3 VCG VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCCG4 VCG VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * input pair
 * tail, 14 x VBN behind a low-pass, so that the bias diode's noise stays out of the band
@@ -62,14 +68,14 @@ XMK1 VDD VCL F1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=
 XMK2 VDD VCL F2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascodes, 5 uA
-XMC1 MIR VCP F1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMC2 OUT1 VCP F2 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMC1 MIR VCG F1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMC2 OUT1 VCG F2 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * folded branch mirror, small gates over 25 kOhm
 * The degeneration sets the noise current near 1/R, and the small gates keep its pole near 80 MHz.
 XMN1 MIR MIR SN1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2 OUT1 MIR SN2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRN1 SN1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
-XRN2 SN2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XRN1 SN1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=36
+XRN2 SN2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=36
 
 * class-AB output
 * driver, 20 uA at gm/ID 11
@@ -98,6 +104,7 @@ XCC3 ZC OUT sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * power-down clamps
 XSW1 IBN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW2 VCP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSW9 VCG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW3 OUT1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW4 VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW8 TG PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

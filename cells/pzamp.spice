@@ -36,13 +36,8 @@ XCCG3 VCG VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCCG4 VCG VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * input pair
-* tail, 14 x VBN behind a low-pass, so that the bias diode's noise stays out of the band
-XRTG VBN TG VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XCTG1 TG VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCTG2 TG VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCTG3 TG VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCTG4 TG VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XMT TAIL TG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* tail, 14 x VBN
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 35 uA a side at gm/ID 21, wide for thermal and flicker noise
 XM1 F1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 m=10 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XM2 F2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 m=10 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -107,7 +102,6 @@ XSW2 VCP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XSW9 VCG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW3 OUT1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW4 VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSW8 TG PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW5 MIR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW6 NG PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW7 PG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

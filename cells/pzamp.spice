@@ -6,13 +6,13 @@
 XMPB IBN IBN SPB VDD sky130_fd_pr__pfet_01v8 w=16 l=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRPB VDD SPB VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
 
-* fold-source gate filter
-* The fold sources copy IBN, so this low-pass keeps IBN's noise below the shaping band.
-XRPG IBN PG VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XCPG1 VDD PG sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCPG2 VDD PG sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCPG3 VDD PG sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCPG4 VDD PG sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+* IBN bypass
+* The fold sources copy IBN, so the diode's gate node carries 1.2 pF besides their gates.
+* A series resistor here made source stepping fail on mismatch samples.
+XCPG1 VDD IBN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCPG2 VDD IBN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCPG3 VDD IBN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCPG4 VDD IBN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * NMOS bias diode
 * one unit of IBN, 5 uA at gm/ID 16
@@ -28,12 +28,11 @@ XMNC VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58
 XMPC VCP VCP SPC VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRPC1 VDD VCL VSS sky130_fd_pr__res_high_po w=0.35 l=78.3
 XRPC2 VCL SPC VSS sky130_fd_pr__res_high_po w=0.35 l=156.7
-* cascode gate low-pass, so that the bias branch's noise stays out of the band
-XRCG VCP VCG VSS sky130_fd_pr__res_high_po w=0.35 l=360
-XCCG1 VCG VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCCG2 VCG VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCCG3 VCG VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCCG4 VCG VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+* cascode gate bypass, 1.2 pF against the diode's 26 kOhm
+XCCG1 VCP VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCCG2 VCP VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCCG3 VCP VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCCG4 VCP VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * input pair
 * tail, 14 x VBN
@@ -45,8 +44,8 @@ XM2 F2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.5 m=10 ad=2.03 as=2.03 p
 * folded cascode
 * 8 units of IBN, 40 uA, so 5 uA is left in each folded branch
 * Degeneration of 0.25 V cuts the sources' noise current to about 1/R.
-XMP1 F1 PG SP1 VDD sky130_fd_pr__pfet_01v8 w=16 l=2 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP2 F2 PG SP2 VDD sky130_fd_pr__pfet_01v8 w=16 l=2 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP1 F1 IBN SP1 VDD sky130_fd_pr__pfet_01v8 w=16 l=2 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP2 F2 IBN SP2 VDD sky130_fd_pr__pfet_01v8 w=16 l=2 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * degeneration, four of the diode's resistor units in parallel
 XRP1A VDD SP1 VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
 XRP1B VDD SP1 VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
@@ -63,10 +62,10 @@ XMK1 VDD VCL F1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=
 XMK2 VDD VCL F2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascodes, 5 uA
-XMC1 MIR VCG F1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMC2 OUT1 VCG F2 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* folded branch mirror, small gates over 25 kOhm
-* The degeneration sets the noise current near 1/R, and the small gates keep its pole near 80 MHz.
+XMC1 MIR VCP F1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMC2 OUT1 VCP F2 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* folded branch mirror, small gates over 40 kOhm
+* The degeneration sets the noise current near 1/R, and the small gates keep its pole near 50 MHz.
 XMN1 MIR MIR SN1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2 OUT1 MIR SN2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRN1 SN1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=36
@@ -99,17 +98,15 @@ XCC3 ZC OUT sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * power-down clamps
 XSW1 IBN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW2 VCP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSW9 VCG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW3 OUT1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW4 VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW5 MIR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW6 NG PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSW7 PG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bottom plates and wiring
 Cb_out1 OUT1 VSS 35f
 Cb_out OUT VSS 78f
-Cb_pg PG VSS 70f
+Cb_ibn IBN VSS 70f
 Cw_ng NG VSS 10f
 Cw_f1 F1 VSS 10f
 Cw_f2 F2 VSS 10f

@@ -187,8 +187,9 @@ pzamp slewing at ss_cold
 With 35 uA fold sources the pzamp's first stage could not lift its output
 stage's gate fast enough at ss_cold with 8 uA of bias, so the summing node
 departed 148 mV from VREF and the 160 fC peak compressed by 1.5 %. The fold
-sources now carry as much as the tail (45 uA), and the Miller capacitor is
-0.6 pF instead of 1.2 pF.
+sources then carried as much as the tail (45 uA), and the Miller capacitor went
+from 1.2 to 0.6 pF. The rebuilt pzamp (see the pzamp notes below) keeps its
+slew with fold clamps instead.
 
 pzamp recovery after power-down
 -------------------------------
@@ -204,7 +205,8 @@ pzamp mirror flicker noise
 
 The pzamp's folded-branch mirror (4.5 um2 per device) was its largest noise
 source. At 9 um by 2 um the PZ stage's output noise at 1 MHz fell from 54.6 to
-46.2 nV/rtHz, for about 4 deg of phase margin.
+46.2 nV/rtHz, for about 4 deg of phase margin. The rebuilt pzamp degenerates
+its mirror instead (see below).
 
 False operating points of the channel benches
 ---------------------------------------------
@@ -246,3 +248,86 @@ group stayed at 68 e- at ss_cold and 79 e- at ff_hot, the filter resistor's own
 share rose from 24 to 29 e-, and the wake-up grew from 16 to 21 us. The filter
 stays at 90 kOhm and 30 pF. The VREF noise is about the kT/C of the filter
 capacitor and only a larger capacitor lowers it.
+
+Noisy cascode behind a minimum-length input device
+--------------------------------------------------
+
+An nfet_01v8 cascode of 0.15 um behind the 0.15 um input device gave 113 e- at
+ff_hot on its own, because the input device's low output resistance turns the
+cascode's gate-referred flicker noise into signal current. An nfet_01v8_lvt
+cascode of 10 um by 0.5 um (60 fingers) gives 48 e-. Shorter lvt cascodes
+(0.15 and 0.25 um) were quieter (40 e-) but failed the operating point on 2
+to 4 of 20 mismatch samples, one of them on the false solution with IN below
+VSS, so the cascode stays at 0.5 um.
+
+Fold-source degeneration at ss_cold
+-----------------------------------
+
+The CSA's largest noise source after the input device is the fold source's
+degeneration resistor (77 e- at ff_hot with 0.3 V across it). At 0.45 V the
+IBN node of the CSA fell to -0.10 V at ss_cold, because the PMOS threshold is
+about 1.2 V at -40 C, and the bias block's sink then collapsed from 8 to
+6.8 uA. A lower fold node (0.65 V below VDD) made the operating point fail on
+two tt mismatch samples. Both were reverted, and the rest of the CSA stays at
+121 e- at ff_hot against its 70 e- line.
+
+CSA margin with RST closed after the input change
+-------------------------------------------------
+
+With the minimum-length input device and the 1.45 kOhm nulling resistor the
+CSA kept 42.9 deg with RST closed at ff_hot. A 3 kOhm nulling resistor, about
+twice 1/gm of the output device, gives 53.7 deg, and the 1.6 pF Miller
+capacitor stays for the output resistance (80 Ohm at 1 MHz at ff_hot).
+
+pzamp pair starved its output stage
+-----------------------------------
+
+The rebuilt pzamp first had 40 uA fold sources under a 70 uA tail, so when the
+pair switched, the starved side drove the active device into triode and only
+about 10 uA reached the output stage's gate. The output slewed at 8 V/us, the
+summing node departed 194 mV from VREF and the INL was 1.15 %. Two lvt
+followers from a tap of the cascode-gate resistor, off at rest, now clamp each
+fold node, so the whole source current reaches OUT1. The sink then reaches
+111 uA and the INL is 0.18 % at tt.
+
+Short res_high_po degeneration
+------------------------------
+
+Short res_high_po resistors carry a contact resistance that does not scale with
+length, so fold-source resistors drawn a quarter as long as the diode's ran
+the folded branches at 0.27 uA instead of 4 uA. Every pzamp degeneration is now
+built from the diode's own resistor unit, four in parallel for the sources.
+
+Gate filters and source stepping
+--------------------------------
+
+Series resistors of 440 kOhm on the pzamp's bias gates, and a denser IBN diode
+in the SK opamp, made source stepping fail on 1 to 5 of 20 mismatch samples
+while the channel benches still used ngspice's own operating point. The pzamp
+now has bypass capacitors on its bias gates and the SK opamp keeps a gm/ID of 8
+in its IBN diode. A tail-gate filter retried after the transient operating
+point came in lowered the pzamp to 59.8 e- at ff_hot but made one linearity run
+fail the drift check at ff_hot (-0.84 mV/us), so it was left out.
+
+SK opamp compensation into the fold node
+----------------------------------------
+
+Returning the SK opamp's Miller capacitor to the fold node, to drop the nulling
+resistor, gave a loop gain flat at +7 dB from 3 to 30 MHz and -63 deg of
+margin, because the fold cascode's gm (0.3 mS) is far below the pair's
+(1.1 mS) and the pair then drives the output through the capacitor. The
+Miller capacitor is back on x1 with a nulling resistor. With the 30 pF output
+load that rolls off the output stage's noise, a 2 kOhm nulling resistor slowed
+the loop to 3.8 MHz and moved the peak (2.954 mV/fC and 3.59 % shape error at
+ff_hot), so the resistor is 4 kOhm (5.2 MHz, 89 deg).
+
+SK opamp noise floor
+--------------------
+
+The class-AB output stage and the filtered fold-source gate took the SK opamp
+from 139 to 99 e- at tt and its bias sink from 54 to 16 e-, but the opamp stays
+at 98 e- at ff_hot against its 60 e- line. Its input pair alone gives about
+68 e-, the Sallen-Key network raises the opamp's input noise about 1.8 times
+near 1 MHz, and above 5 MHz the bandwidth that the shaper's peak needs sets
+the pair's share. A lower figure needs more pair current than the power row
+leaves.

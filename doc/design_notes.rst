@@ -59,8 +59,10 @@ When the PZ output steps down, the first resistor pulls about the step over R
 source it, and at ten times the C current that the sink was first sized for.
 With a 60 uA class-A source the margin was 0.97 and the SK output dipped by
 0.33 V. The opamp output is now an NMOS common-source stage with a 110 uA PMOS
-source, which leaves a source margin of 1.34 to 1.45 over the CI corners for a
-1 V edge with a 20 ns fall (development bench of the shaper alone).
+source, which left a source margin of 1.34 to 1.45 over the CI corners for a
+1 V edge with a 20 ns fall (development bench of the shaper alone). That source
+has since become the class-AB source of the SK opamp noise note, whose gate
+follows x1 through 2 pF, and ``linearity`` prints its margin (1.79 or more).
 
 Nulling resistor too large in the SK opamp
 ------------------------------------------
@@ -68,8 +70,9 @@ Nulling resistor too large in the SK opamp
 A 2 kOhm nulling resistor, about three times 1/gm2, put a left-half-plane zero
 near 7.5 MHz, and the loop gain then lay flat near 0 dB from 5 to 60 MHz. At
 ss_cold it read +2 dB and the unity-gain frequency jumped to 112 MHz. The
-resistor is now 1.4 kOhm, which keeps the plateau at -3 dB or lower and the
-phase margin at 110 deg or more at every CI corner (``loop_sk``).
+resistor went to 1.4 kOhm, which kept the plateau at -3 dB or lower. With the
+class-AB output and its 30 pF load the resistor is 4 kOhm (see the note on
+compensation into the fold node), and ``loop_sk`` gives 89.5 deg or more.
 
 PMOS headroom
 -------------
@@ -108,8 +111,9 @@ shaper at ff_hot, and the INL rose to 1.40 % (``linearity`` at ff_hot). The
 fold sources are back at 75 uA, and the power is saved instead in the opamp's
 output source (110 uA to 100 uA), the buffer (50 uA to 40 uA), the CSA's output
 sink (80 uA to 70 uA, which keeps the output resistance at 90 Ohm at 1 MHz)
-and the VREF divider (10 uA to 5 uA). The INL is 0.10 % at tt and 0.16 % at
-ff_hot, and the active power 2.158 mW at tt.
+and the VREF divider (10 uA to 5 uA). The INL was 0.10 % at tt and 0.16 % at
+ff_hot, and the active power 2.158 mW at tt. The class-AB output stage later
+replaced the 100 uA source altogether.
 
 CSA bias noise inside the shaping band
 --------------------------------------

@@ -87,7 +87,9 @@ channel, and *minor* where it hides a fault or costs margin.
      - ``tail_pct`` is a magnitude, and the pulse decks use reltol 1e-5 and a
        2 ns step bound.
      - ``tests/test_measure.py`` undershoot and overshoot cases. The planted
-       R_pz fault is not written yet.
+       fault ``tests/faults/rpz_one_unit_long.patch`` (R_pz two units long)
+       turns the tail row from pass to fail in ``signoff run`` (2.03 % at
+       tt).
    * - DR9
      - Linearity pulses 5 to 10 us apart left 0.16 to 0.48 V on CSA_OUT before
        the largest pulse.
@@ -140,10 +142,11 @@ channel, and *minor* where it hides a fault or costs margin.
        against its 16 pF Miller capacitor.
      - serious
      - A second stage of about 90 uA with a nulling resistor.
-     - ``loop_sk``: 96 deg or more. The SK opamp's output is an NMOS
-       common-source stage with a 100 uA PMOS source, so the class-A side is
-       the source, and ``linearity`` prints ``sk_source_margin`` (1.9 or more)
-       and the first stage's ``sk_slew_margin`` (1.5 or more) for 160 fC.
+     - ``loop_sk``: 89.5 deg or more. The SK opamp's output is now class AB
+       (an NMOS common-source driver and a PMOS source whose gate follows x1,
+       23 uA standing at tt, see DR22), and ``linearity`` prints
+       ``sk_source_margin`` (1.79 or more) and the first stage's
+       ``sk_slew_margin`` (1.50 or more) for 160 fC.
    * - DR16
      - A small reset switch puts the RST-closed loop crossover at 19 to 25 MHz
        with almost no phase margin.
@@ -174,3 +177,58 @@ channel, and *minor* where it hides a fault or costs margin.
      - At least 80 dB of CSA open-loop gain with the PZ network attached.
      - ``loop_csa`` prints ``open_loop_gain_db`` (109 to 111 dB); ``pulse``
        prints the gain margins.
+   * - DR20
+     - The revised plan took the input capacitance from the operating point's
+       cgg, which leaves out the overlap, so no nfet_01v8 within the power
+       budget is under about 315 e- at ff_hot on its own, and the passives add
+       about 135 e-.
+     - serious
+     - The input device is 0.15 um long with about 500 um2 (3328 um in 512
+       fingers) at 620 uA, every other generator group is reduced, and the ENC
+       row is recorded out of reach with its best figure.
+     - ``noise`` prints the ENC of each generator group at every corner;
+       ``loop_csa`` prints ``input_capacitance_pf`` (4.76 to 4.81 pF). Three
+       attempts are recorded in ``doc/records``: 541, 449 and 423 e- at
+       ff_hot. The input device alone gives 360 e- at ff_hot, and the CSA's
+       other devices (121 e-), the SK opamp (98 e-) and the bias (38 e-) miss
+       their budget lines (70, 60 and 20 e-).
+   * - DR21
+     - A mismatch sample of the pulse bench at ff_hot found a false operating
+       point (IN at -0.54 V, CSA_OUT at -1.0 V), and tail_mismatch ran at tt
+       only.
+     - serious
+     - The channel decks take their operating point from a 200 us transient
+       from an unpowered start (``optran``), and the post scripts fail a
+       baseline that drifts by more than 0.2 mV/us. The level checks are
+       unchanged.
+     - ``tail_mismatch`` at every corner in ``signoff run``: 20 samples a
+       corner, worst 0.160 % at ss_cold.
+   * - DR22
+     - The SK opamp cannot have 5 nV/rtHz and its slew in 90 uA.
+     - serious
+     - The opamp keeps its first stage (90 uA tail, 75 uA fold sources) and
+       only its output stage becomes class AB, 23 uA standing at tt.
+     - ``loop_sk`` 89.5 deg or more; ``linearity`` margins (source 1.79,
+       slew 1.50 or more); ``supply`` prints each block's current (shaper
+       191 uA, CSA 770 uA, pzgain 121 uA at tt, 2.079 mW in all).
+   * - DR23
+     - A Sallen-Key R near 7.5 kOhm raises the pzamp's and the opamp's peak
+       currents past their output stages.
+     - serious
+     - R stays near 14 kOhm (13.6 kOhm) with 10 pF and 5 pF.
+     - ``linearity`` prints the pzamp sink peak (134 uA at ff_hot) and the
+       SK margins at every CI corner, and at both 1.71 V crossings in
+       ``doc/records/crossings.txt``.
+   * - DR24
+     - A 20 ns delay target fights the noise budget and cannot make the
+       peaking-time stretch row pass.
+     - minor
+     - No delay target. The stretch row stays printed as unmet.
+     - ``pulse`` prints ``peak_time_ns`` at every corner (284 ns at tt,
+       340 ns at ss_cold, 236 ns at ff_hot).
+   * - DR25
+     - The revision named a second MIM capacitor that the kit does not have.
+     - minor
+     - Where stacked capacitors are needed, the second is
+       sky130_fd_pr__cap_mim_m3_2. No cell stacks capacitors yet.
+     - None needed beyond the netlists' simulation.

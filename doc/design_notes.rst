@@ -335,3 +335,36 @@ at 98 e- at ff_hot against its 60 e- line. Its input pair alone gives about
 near 1 MHz, and above 5 MHz the bandwidth that the shaper's peak needs sets
 the pair's share. A lower figure needs more pair current than the power row
 leaves.
+
+Excursion after the peak
+------------------------
+
+The ideal CR-Sallen-Key response never crosses its baseline, but the channel's
+pulse at OUT departed by +0.7 and -1.6 mV from its baseline 0.6 to 1 us after
+the peak of a 195 mV pulse at tt on the first cut. Two causes were separated by
+rerunning the tt pulse with the 60-unit Rf string replaced by one ideal
+23.3 MOhm resistor (an experiment deck outside the project, not a product
+netlist). With the string, the CSA output first decays slower than its long
+time constant, because the feedback current must first charge the string's
+body capacitance (about 0.1 pF spread along 25 MOhm, a few hundred ns). The
+single PZ zero cannot cancel that start, so the PZ output keeps a slow residue
+of a few mV with time constants of 0.3 to 0.8 us (-1.3 mV at 1.1 us after the
+pulse, against -0.3 mV with the ideal resistor), and the shaper passes it as a
+negative excursion. Without it the chain's own stage delays leave a positive
+swing of +3.9 mV near 0.9 us, which the slow residue partly hides in the real
+channel. After the changes recorded in ENC attempt 3 the pulse departs by +0.03
+to -1.97 mV at tt, -0.31 to -2.36 mV at ff_hot and -0.69 to -3.52 mV at ss_cold
+in the same window (``signoff run signoff/andivo.toml``, schematic). The tail
+2 us after the peak stays at 0.083 % or less.
+
+Shape error at the low-supply crossings
+---------------------------------------
+
+At 1.71 V with low passives the channel's pulse departs from the fitted
+CR-Sallen-Key response by 3.84 % (ss, -40 C) and 3.98 % (ff, 85 C), over the
+3 % of the function row (``make crossings``, ``doc/records/crossings.txt``).
+At 1.89 V with the same passives it is 2.49 % (ss) and 2.73 % (ff). The low
+passives cut 1/a to 111 to 122 ns while the stage delays stay near 50 ns, and
+at 1.71 V the CSA output rises more slowly (235 against 270 mV 20 ns after
+the charge at ff, 85 C), which adds about 10 ns more. The case is not mended
+yet and stands in the pending list.

@@ -336,6 +336,15 @@ near 1 MHz, and above 5 MHz the bandwidth that the shaper's peak needs sets
 the pair's share. A lower figure needs more pair current than the power row
 leaves.
 
+Input device length
+-------------------
+
+Around 500 um2 and 620 uA the input device's share at ff_hot was 351 e- at
+0.15 um, but 404 to 416 e- at 0.18 to 0.25 um, because the kit's flicker
+parameters change between model bins there. Area from 350 to 700 um2 and
+current from 600 to 650 uA moved it by under 12 e-. The device stays at
+0.15 um, 500 um2 and 620 uA.
+
 Excursion after the peak
 ------------------------
 

@@ -20,25 +20,64 @@ The table gives every row of the specification as the current schematic meets it
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| ENC at 10 pF, shaper output | at most 300 e- | 540 e- (open) | ff_hot | schematic |
-| Conversion gain at OUT | 2.125 to 2.875 mV/fC | 2.166 to 2.820 mV/fC | ss_cold, ff_hot | schematic |
-| Integral nonlinearity, 0 to 160 fC | at most 1 % | 0.18 % | ff_hot | schematic |
-| Residual tail 2 us after the peak | at most 0.5 % | 0.10 % | ss_cold | schematic |
-| Residual tail under mismatch, 20 samples | at most 0.5 % | 0.08 % | tt | schematic |
-| Wake-up to OUT within 2 mV | at most 50 us | 16.0 us | ss_cold | schematic |
-| Active power | at most 2.2 mW | 2.159 mW | tt | schematic |
+| ENC at 10 pF, shaper output | at most 300 e- | 423 e-, out of reach (recorded) | ff_hot | schematic |
+| Conversion gain at OUT | 2.125 to 2.875 mV/fC | 2.153 to 2.817 mV/fC | ss_cold, ff_hot | schematic |
+| Integral nonlinearity, 0 to 160 fC | at most 1 % | 0.33 % | ff_hot | schematic |
+| Residual tail 2 us after the peak | at most 0.5 % | 0.083 % | ss_cold | schematic |
+| Residual tail under mismatch, 20 samples at each corner | at most 0.5 % | 0.160 % | ss_cold | schematic |
+| Wake-up to OUT within 2 mV | at most 50 us | 25.4 us | ss_cold | schematic |
+| Active power | at most 2.2 mW | 2.079 mW | tt | schematic |
 | Power-down current | at most 2 uA | 0.21 uA | ff_hot | schematic |
-| Shaping time constant 1/a, fitted at OUT | 142.5 to 157.5 ns | 154.5 ns | tt | schematic |
-| Pulse shape error | at most 3 % | 2.18 % | ff_hot | schematic |
-| CSA loop phase margin, RST open and closed | at least 45 deg | 53.6 deg | ff_hot | schematic |
-| PZ stage loop phase margin | at least 45 deg | 63.9 deg | ff_hot | schematic |
-| SK opamp loop phase margin | at least 45 deg | 95.6 deg | ff_hot | schematic |
-| Bias start-up | at most 10 us | 4.6 us | ss_cold | schematic |
+| Shaping time constant 1/a, fitted at OUT | 142.5 to 157.5 ns | 154.1 ns | tt | schematic |
+| Pulse shape error | at most 3 % | 2.73 % | ff_hot | schematic |
+| CSA loop phase margin, RST open and closed | at least 45 deg | 53.7 deg | ff_hot | schematic |
+| PZ stage loop phase margin | at least 45 deg | 54.2 deg | ff_hot | schematic |
+| SK opamp loop phase margin | at least 45 deg | 89.5 deg | ff_hot | schematic |
+| Bias start-up | at most 10 us | 7.6 us | ss_cold | schematic |
 | Model peak against transistors | at most 2 % | not built | | |
-| ENC, stretch | at most 200 e- | 540 e- | ff_hot | schematic |
-| Peaking time, stretch | 212 to 259.2 ns | 243 to 346 ns | ss_cold | schematic |
+| ENC, stretch | at most 200 e- | 423 e- | ff_hot | schematic |
+| Peaking time, stretch | 212 to 259.2 ns | 236 to 340 ns | ff_hot, ss_cold | schematic |
 
-Every value is the worst over the CI corners (tt at 1.8 V and 27 C, ss_cold at 1.71 V and -40 C, ff_hot at 1.89 V and 85 C) from `signoff run signoff/andivo.toml` on 2026-12-22. The ENC is an estimate from `.noise` integrated from 10 Hz to 1 GHz at the shaper output, with the thermal noise of the res_xhigh_po bodies and the leakage's shot noise added by the noise bench's post script, because ngspice leaves both out. At OUT the same run gives 629 e- at tt, which includes the kT/C of the 2 pF ADC load. The ENC is held up by the flicker noise of the nfet_01v8 input device, which alone gives 453 e- at ff_hot.
+Every value is the worst over the CI corners (tt at 1.8 V and 27 C, ss_cold at 1.71 V and -40 C, ff_hot at 1.89 V and 85 C) from `signoff run signoff/andivo.toml` on 2026-12-22. The gain keeps 1.3 % of margin to its lower limit at ss_cold and 2.0 % to its upper limit at ff_hot. The pulse peaks 284 ns after the charge at tt, 340 ns at ss_cold and 236 ns at ff_hot, against the ideal 235.6 ns, because the stages add about 50 ns of delay.
+
+### Noise
+
+The ENC is an estimate from `.noise` integrated from 10 Hz to 1 GHz at the shaper output, with the thermal noise of the res_xhigh_po bodies and the leakage's shot noise added by the noise bench's post script, because ngspice leaves both out. It rests on the kit's flicker-noise model of nfet_01v8 at minimum length. The noise bench prints the ENC of each group of generators, and these are its figures (`make enc-record`, doc/records/enc_attempt_3.txt):
+
+| Group | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CSA input device (nfet_01v8, 3328 um x 0.15 um, 620 uA) | 324 e- | 296 e- | 360 e- |
+| CSA, other devices | 91 e- | 72 e- | 121 e- |
+| PZ network (R_d, R2) | 70 e- | 65 e- | 72 e- |
+| pzamp | 54 e- | 47 e- | 60 e- |
+| Sallen-Key network | 92 e- | 88 e- | 93 e- |
+| SK opamp | 100 e- | 93 e- | 98 e- |
+| Bias and VREF | 37 e- | 34 e- | 38 e- |
+| Rf, R_pz and leakage, added | 73 e- | 71 e- | 74 e- |
+| Total | 383 e- | 350 e- | 423 e- |
+
+At OUT the same runs give 563 e- at tt, which includes the kT/C of the 2 pF ADC load. The row is out of reach with an nfet_01v8 input device at 2.2 mW: the device alone is 360 e- at ff_hot with its 4.8 pF of AC input capacitance (`loop_csa`), and the passives add about 135 e-. The three recorded attempts (541, 449 and 423 e- at ff_hot) are in doc/records. An nfet_01v8_lvt input device, with about a quarter of the flicker density, is the route to 300 e- and below, outside this specification.
+
+### Supply current
+
+| Block | Current at tt |
+|---|---|
+| csa | 770 uA |
+| pzgain (pzamp) | 121 uA |
+| shaper (SK opamp) | 191 uA |
+| buffer | 56 uA |
+| bias and VREF | 7 uA |
+| reference (bench, 120 kOhm) | 9 uA |
+
+The supply bench measures each block on its own supply in a copy of the channel and checks the sum against the channel's own current.
+
+### Crossings outside CI
+
+`make crossings` runs the loop, bias, pulse, linearity, wake-up and supply benches at four crossings of the specification's ranges (ss at -40 C and 1.71 V with low passives, ff at 85 C and 1.71 V with low passives, ff at 85 C with high passives, ss at -40 C and 1.89 V with low passives) and writes every figure to doc/records/crossings.txt. The shape error misses its 3 % at both 1.71 V crossings with low passives (3.84 % and 3.98 %), and that case is on the pending list.
+
+### Operating points
+
+The channel benches take their operating point from a 200 us transient from an unpowered start (`optran` in each deck), because ngspice's own solvers found a false solution on one mismatch sample and a drifting state on others. `signoff run` notes this as a transient operating point. The pulse and linearity post scripts fail a run whose baseline drifts by more than 0.2 mV/us before the pulse.
 
 Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -76,6 +115,10 @@ which runs pytest and then `signoff run` on every configuration in `signoff/`. O
 | `andivo/` | measurement code that the benches' post scripts call |
 | `tools/gmid.py`, `tables/` | gm/ID tables made in ngspice, from which every device is sized |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings outside CI |
+| `doc/records/` | the ENC attempt records and the crossings record, each with the command that made it |
+| `tools/record.py` | runs benches with `signoff sim` and writes their figures to a record |
+| `tests/faults/` | planted circuit faults, applied by `signoff run` to a copy |
 | `doc/` | the design review table and the design notes |
 
 The gm/ID tables are rebuilt with `make tables`.

@@ -160,7 +160,7 @@ def linearity(folder):
 
 
 def read_figures(path, names):
-    """Figures printed as 'name = number' in a log, each exactly once."""
+    """Figures printed as 'name = number' in a log, the last value of each; every name must be there."""
     path = Path(path)
     if not path.exists():
         raise MeasurementError(f"{path} was not written")
@@ -320,17 +320,7 @@ def wakeup(folder):
 
 def xhigh_noise(folder):
     """Simulated noise density of each resistor against its 4kTR."""
-    log = (folder / "run.log").read_text() if (folder / "run.log").exists() else ""
-    values = {}
-    for line in log.splitlines():
-        name, equals, value = line.partition("=")
-        if equals and name.strip() in ("xhigh_ohms", "high_ohms", "xhigh_density_v", "high_density_v"):
-            try:
-                values[name.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                raise MeasurementError(f"run.log: cannot read {line!r}") from None
-    if len(values) != 4:
-        raise MeasurementError("run.log lacks the resistor figures")
+    values = read_figures(folder / "run.log", ("xhigh_ohms", "high_ohms", "xhigh_density_v", "high_density_v"))
     four_kt = 4 * BOLTZMANN * (float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15)
     emit("xhigh_noise_ratio", values["xhigh_density_v"] / np.sqrt(four_kt * values["xhigh_ohms"]))
     emit("high_noise_ratio", values["high_density_v"] / np.sqrt(four_kt * values["high_ohms"]))

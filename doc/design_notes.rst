@@ -62,7 +62,7 @@ With a 60 uA class-A source the margin was 0.97 and the SK output dipped by
 source, which left a source margin of 1.34 to 1.45 over the CI corners for a
 1 V edge with a 20 ns fall (development bench of the shaper alone). That source
 has since become the class-AB source of the SK opamp noise note, whose gate
-follows x1 through 2 pF, and ``linearity`` prints its margin (1.79 or more).
+follows x1 through 2 pF, and ``linearity`` prints its margin (1.80 or more).
 
 Nulling resistor too large in the SK opamp
 ------------------------------------------

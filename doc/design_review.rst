@@ -3,8 +3,10 @@ Design review
 
 The plan of the channel was read by reviewers who had no part in it and who
 worked concrete cases through it by hand and by linear models, without circuit
-simulation. Each finding below was fixed in the plan before the circuits were
-drawn. The last column names the bench or test that covers it and what that
+simulation. Findings DR1 to DR19 were fixed in the plan before the circuits
+were drawn. DR20 to DR25 came from a review of the first cut and of the revised
+noise plan, each checked by a one-device ngspice run or by the first cut's own
+figures, and were fixed in the circuits and benches. The last column names the bench or test that covers it and what that
 bench gave on the schematic in ``signoff run signoff/andivo.toml`` at the CI
 corners (tt, ss_cold, ff_hot).
 
@@ -28,9 +30,9 @@ channel, and *minor* where it hides a fault or costs margin.
      - A Miller class-A output stage inside the Rf, Cf loop, with at least
        80 dB of open-loop gain and at most 100 Ohm closed-loop output resistance
        at 1 MHz, both with the PZ network attached.
-     - ``loop_csa`` prints ``rout_1mhz_ohm`` (68 to 90 Ohm) and
-       ``open_loop_gain_db`` (109 to 111 dB); ``pulse`` gives ``tau_ns``
-       154.5 ns at tt and the gain inside its window at every corner. The
+     - ``loop_csa`` prints ``rout_1mhz_ohm`` (58 to 80 Ohm) and
+       ``open_loop_gain_db`` (112.8 to 114.8 dB); ``pulse`` gives ``tau_ns``
+       154.1 ns at tt and the gain inside its window at every corner. The
        gain's sensitivity to a 20 % bias change was not run.
    * - DR2
      - A shared 40 MHz opamp as the Sallen-Key follower passes its input noise
@@ -38,31 +40,34 @@ channel, and *minor* where it hides a fault or costs margin.
      - serious
      - The shaper has its own low-noise opamp near 10 MHz and the PZ stage its
        own faster pzamp.
-     - ``noise`` prints each generator's share. The SK opamp's largest share
-       is 69 e- at ff_hot. ``enc_electrons`` is 540 e- at ff_hot, held up by
-       the input device (open, see the design notes).
+     - ``noise`` prints each generator group. The SK opamp gives 98 e- at
+       ff_hot, over its 60 e- line (see the design notes), and
+       ``enc_electrons`` is 423 e- at ff_hot, recorded out of reach (DR20).
    * - DR3
      - The ENC budget used the CR-RC noise index for sources after the CR, and
        left out the folded-branch sink, so it came to 290 to 315 e- at ff_hot.
      - serious
      - The budget is restated source by source with its own transfer function.
-     - ``noise`` at ff_hot, per-generator list (input device 453 e-, every
-       other generator under 80 e-).
+     - ``noise`` at ff_hot, per-group list (input device 360 e-, CSA rest
+       121 e-, SK opamp 98 e-, Sallen-Key network 93 e-, added 74 e-,
+       PZ network 72 e-, pzamp 60 e-, bias 38 e-).
    * - DR4
      - The cap corners move Cf by +13 % and -12 %, and the CSA's charge deficit
        took the ss_cold gain to 2.10 mV/fC.
      - serious
      - The typical gain, deficit included, is centred at 2.46 mV/fC.
      - ``pulse`` prints ``gain_margin_low_pct`` and ``gain_margin_high_pct``:
-       1.9 % at ss_cold and 1.9 % at ff_hot.
+       1.3 % at ss_cold, under the 1.5 % this finding asked for, and 2.0 % at
+       ff_hot.
    * - DR5
      - Rf's body capacitance makes the CSA decay about 5 % faster than Rf Cf,
        and 0.69 um units would give a +1.8 % tail.
      - serious
      - 0.35 um Rf units, and the C_d unit count set from the fitted CSA decay.
-     - The CSA decay fit (7.01 us at tt, 56 units at every corner) is noted
-       in ``cells/csa.spice``; ``pulse`` gives ``tail_pct`` of 0.10 % or less
-       at every corner and 0.08 % or less over 20 mismatch samples.
+     - The CSA decay fit (7.10 us at tt, 56 units at every corner) is noted
+       in ``cells/csa.spice``; ``pulse`` gives ``tail_pct`` of 0.083 % or less
+       at every corner and 0.160 % or less over 20 mismatch samples at each
+       corner. The tail on the extracted CSA is not run yet.
    * - DR6
      - In power-down the pzamp output device's gate floated, and it fed 2 to
        3.4 uA through R2, R_d and R_pz into the clamped CSA output at ff_hot.
@@ -70,7 +75,7 @@ channel, and *minor* where it hides a fault or costs margin.
      - Every output device's gate goes to its off rail in power-down, and no
        powered node keeps a resistive path to VSS.
      - ``supply`` holds PD for 110 us: ``pd_ua`` 0.21 uA at ff_hot, the pzamp
-       output at 0.06 mV and 0.1 nA in R_pz.
+       output at 0.07 mV and 0.13 nA in R_pz.
    * - DR7
      - With VREF at 0.75 VDD the SK output fell below the opamp's input range
        at ss_cold for 160 fC, and OUT and the PZ output ran out at 1.71 V.
@@ -78,8 +83,10 @@ channel, and *minor* where it hides a fault or costs margin.
      - lvt input pairs, VREF at 0.79 VDD and a body-tied lvt follower, with A
        lowered to 1.87.
      - ``linearity`` prints each node's extreme for every pulse (at ss_cold,
-       160 fC: PZ output 0.67 V, SK output 1.02 V, OUT 0.40 V). The 1.71 V
-       crossings outside CI have not been run.
+       160 fC: PZ output 0.65 V, SK output 1.02 V, OUT 0.40 V). At the 1.71 V
+       crossings with low passives (``doc/records/crossings.txt``) the PZ
+       output falls to 0.51 V, the SK output to 0.93 V and OUT to 0.32 V,
+       with INL 0.51 % or less.
    * - DR8
      - A signed tail passes every undershoot, and the default reltol cannot
        resolve the 1 mV tail limit.
@@ -103,14 +110,14 @@ channel, and *minor* where it hides a fault or costs margin.
      - minor
      - The ENC is taken at the shaper output and the OUT figure is printed
        beside it.
-     - ``noise`` prints ``enc_electrons`` (487 e- at tt) and
-       ``enc_at_out_electrons`` (629 e- at tt).
+     - ``noise`` prints ``enc_electrons`` (383 e- at tt) and
+       ``enc_at_out_electrons`` (563 e- at tt).
    * - DR11
      - The CSA loop was not checked with RST closed.
      - minor
      - ``loop_csa`` measures both states and prints the worse.
-     - ``loop_csa``: 74 deg with RST open and 59 deg with RST closed at tt,
-       54 deg at ff_hot (RST closed, the worse).
+     - ``loop_csa``: 72 deg with RST open and 60 deg with RST closed at tt,
+       53.7 deg at ff_hot (RST closed, the worse).
    * - DR12
      - The folded cascode inverts and the class-A stage inverts again, so the
        CSA feedback is positive and the channel latches at VSS on wake-up.
@@ -119,15 +126,15 @@ channel, and *minor* where it hides a fault or costs margin.
        non-inverting, and the PMOS common-source stage inverts once.
      - ``loop_csa`` prints the amplifier's phase at 10 Hz (180 deg, so the
        loop is negative); ``wakeup`` shows IN leaving VSS and settling within
-       2 mV in 2.9 to 4.7 us, and CSA_OUT in 21 to 40 us.
+       2 mV in 5.2 to 7.5 us, and CSA_OUT in 20 to 38 us.
    * - DR13
      - The pzamp sink was sized for the SK resistor current alone, while the R2
        current is of the same size, so large pulses lose the virtual ground.
      - serious
      - The pzamp output sinks 1.3 times the R2, SK resistor and Miller currents
        together, by a class-AB stage (see DR17).
-     - ``linearity`` prints the pzamp input's departure from VREF (111 mV at
-       ff_hot, 160 fC); INL 0.18 % or less.
+     - ``linearity`` prints the pzamp input's departure from VREF (161 mV at
+       ff_hot, 160 fC); INL 0.33 % or less.
    * - DR14
      - The fold node held by a 40 uA cascode swings 11 to 17 times the input,
        so the input device's overlap adds 2.3 to 3.6 pF at IN and the ENC
@@ -135,8 +142,9 @@ channel, and *minor* where it hides a fault or costs margin.
      - serious
      - An NMOS cascode carrying the full input current holds the input
        device's drain.
-     - ``loop_csa`` prints ``input_capacitance_pf`` (3.4 pF, 13.7 pF in
-       total with the detector and Cf); ``noise`` prints the shares.
+     - ``loop_csa`` prints ``input_capacitance_pf`` (4.76 to 4.81 pF, 15.1 pF
+       in total with the detector and Cf) for the 0.15 um input device behind
+       its lvt cascode; ``noise`` prints the groups.
    * - DR15
      - A 30 uA class-A second stage in the SK opamp slews from about 88 fC
        against its 16 pF Miller capacitor.
@@ -145,26 +153,27 @@ channel, and *minor* where it hides a fault or costs margin.
      - ``loop_sk``: 89.5 deg or more. The SK opamp's output is now class AB
        (an NMOS common-source driver and a PMOS source whose gate follows x1,
        23 uA standing at tt, see DR22), and ``linearity`` prints
-       ``sk_source_margin`` (1.79 or more) and the first stage's
-       ``sk_slew_margin`` (1.50 or more) for 160 fC.
+       ``sk_source_margin`` (1.80 or more) and the first stage's
+       ``sk_slew_margin`` (1.51 or more) for 160 fC.
    * - DR16
      - A small reset switch puts the RST-closed loop crossover at 19 to 25 MHz
        with almost no phase margin.
      - serious
      - A res_high_po resistor of 100 to 200 kOhm in series with the switch, and
        RST held for at least 5 R C_tot.
-     - ``loop_csa`` with RST closed (54 deg or more); ``wakeup`` prints IN's
-       error when RST falls (0.05 mV or less) and the hold (10.0 to 14.6 us,
-       against 5 R C_tot of 9.6 us at tt with 140 kOhm).
+     - ``loop_csa`` with RST closed (53.7 deg or more); ``wakeup`` prints IN's
+       error when RST falls (0.08 mV or less) and the hold (10.0 to 14.6 us,
+       against 5 R C_tot of 10.5 us at tt with 140 kOhm and 15.1 pF).
    * - DR17
      - A class-A pzamp sink sized at tt falls short at the cold crossing with
        8 uA of bias, and its own Miller current was never counted.
      - serious
      - A class-AB pzamp output stage.
      - ``linearity`` prints the pzamp driver's least current as a share of
-       its standing current (20 % or more for 160 fC, so the class-AB sink
-       never runs out), the sink's peak current and the input's departure.
-       The 1.71 V crossings outside CI have not been run.
+       its standing current (6.7 % or more for 160 fC at the CI corners and
+       2.7 % at the cold 1.71 V crossing, so the class-AB sink never runs
+       out), the sink's peak current and the input's departure. The sink's
+       available current is not printed by a bench (pending).
    * - DR18
      - 25 us between linearity pulses still leaves 13 to 21 mV on CSA_OUT.
      - minor
@@ -175,8 +184,8 @@ channel, and *minor* where it hides a fault or costs margin.
        and its spread uses up the gain window.
      - minor
      - At least 80 dB of CSA open-loop gain with the PZ network attached.
-     - ``loop_csa`` prints ``open_loop_gain_db`` (109 to 111 dB); ``pulse``
-       prints the gain margins.
+     - ``loop_csa`` prints ``open_loop_gain_db`` (112.8 to 114.8 dB);
+       ``pulse`` prints the gain margins.
    * - DR20
      - The revised plan took the input capacitance from the operating point's
        cgg, which leaves out the overlap, so no nfet_01v8 within the power
@@ -208,15 +217,15 @@ channel, and *minor* where it hides a fault or costs margin.
      - serious
      - The opamp keeps its first stage (90 uA tail, 75 uA fold sources) and
        only its output stage becomes class AB, 23 uA standing at tt.
-     - ``loop_sk`` 89.5 deg or more; ``linearity`` margins (source 1.79,
-       slew 1.50 or more); ``supply`` prints each block's current (shaper
+     - ``loop_sk`` 89.5 deg or more; ``linearity`` margins (source 1.80,
+       slew 1.51 or more); ``supply`` prints each block's current (shaper
        191 uA, CSA 770 uA, pzgain 121 uA at tt, 2.079 mW in all).
    * - DR23
      - A Sallen-Key R near 7.5 kOhm raises the pzamp's and the opamp's peak
        currents past their output stages.
      - serious
      - R stays near 14 kOhm (13.6 kOhm) with 10 pF and 5 pF.
-     - ``linearity`` prints the pzamp sink peak (134 uA at ff_hot) and the
+     - ``linearity`` prints the pzamp sink peak (140 uA at ff_hot) and the
        SK margins at every CI corner, and at both 1.71 V crossings in
        ``doc/records/crossings.txt``.
    * - DR24

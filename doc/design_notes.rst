@@ -230,6 +230,12 @@ ff_hot then gave a flat baseline (6e-6 mV/us) and tails of 0.004 to 0.072 %
 pulse and linearity post scripts fail any run whose baseline drifts by more
 than 0.2 mV/us before the pulse, and the level checks stay as they were.
 
+The transient operating point is set in the four channel decks and not for
+every bench. Set once in the configuration's start-up lines, it also reached
+the loop benches, and at ss_cold the open-loop copy of the CSA in
+``loop_csa`` ended its 200 us transient away from its DC point, so the loop
+gain never crossed 0 dB and the bench gave no margin.
+
 Block currents from a transient operating point
 -----------------------------------------------
 
@@ -376,4 +382,5 @@ At 1.89 V with the same passives it is 2.49 % (ss) and 2.73 % (ff). The low
 passives cut 1/a to 111 to 122 ns while the stage delays stay near 50 ns, and
 at 1.71 V the CSA output rises more slowly (235 against 270 mV 20 ns after
 the charge at ff, 85 C), which adds about 10 ns more. The case is not mended
+yet and stands in the pending list.
 yet and stands in the pending list.

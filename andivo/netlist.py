@@ -140,3 +140,18 @@ def bench_units(text):
     if len(resistors) != 1 or len(capacitors) != 1:
         raise MeasurementError("the deck must hold exactly one test resistor unit and one test capacitor unit")
     return resistors[0][2:], capacitors[0][2:]
+
+
+def input_devices(text):
+    """Names of the csa_amp instances whose gate is the amplifier's input, in lower case.
+
+    The extracted netlist renames and splits the input device, so it is found by its gate."""
+    blocks = subcircuits(text)
+    if "csa_amp" not in blocks:
+        raise MeasurementError("the netlist has no subcircuit csa_amp")
+    ports, lines = blocks["csa_amp"]
+    names = {words[0].lower() for words in lines
+             if words[0][0].lower() in "xm" and len(words) > 3 and words[2].lower() == ports[0]}
+    if not names:
+        raise MeasurementError("no device of csa_amp has its gate on the input")
+    return names

@@ -28,9 +28,10 @@ CSA_OUT_RANGE = (0.3, 1.2)
 
 LEAKAGE_AMPS = 1e-9
 
-# Noise groups, first match wins; the input device is XM1 of csa_amp
+# Noise groups, first match wins; the input device is every csa_amp device gated by IN
+INPUT_PATH = "xdut_xcsa_xamp_"
 NOISE_GROUPS = (
-    ("input_device", "xdut_xcsa_xamp_xm1", True),
+    ("input_device", INPUT_PATH, True),
     ("csa_rest", "xdut_xcsa_", False),
     ("pz_network", "xdut_xpz_xnet_", False),
     ("pzamp", "xdut_xpz_xamp_", False),
@@ -251,13 +252,16 @@ def generator_shares(path, count=12):
     return shares[:count]
 
 
-def group_shares(path):
-    """Noise at the output of each group of NOISE_GROUPS, in V rms, checked against the total."""
+def group_shares(path, inputs):
+    """Noise at the output of each group of NOISE_GROUPS, in V rms, checked against the total.
+
+    inputs names the input device's instances within csa_amp."""
     power, total = instance_powers(path)
     groups = {name: 0.0 for name, _, _ in NOISE_GROUPS}
     for instance, value in power.items():
         for name, prefix, exact in NOISE_GROUPS:
-            if instance == prefix if exact else instance.startswith(prefix):
+            inside = instance.startswith(prefix)
+            if (inside and instance[len(prefix):] in inputs) if exact else inside:
                 groups[name] += value
                 break
     summed = np.sqrt(sum(groups.values()))
@@ -290,7 +294,8 @@ def noise(folder):
     counts = values["counts"]
     for name in ("rf", "cf", "rpz", "cd"):
         emit(f"{name}_units", counts[name])
-    for name, rms in group_shares(folder / "noise_shares.txt").items():
+    inputs = netlist.input_devices(netlist.read_netlists(folder / "cells.spice"))
+    for name, rms in group_shares(folder / "noise_shares.txt", inputs).items():
         emit(f"enc_group_{name}", measure.enc_electrons(rms, gain_shaper))
     emit("enc_group_added", measure.enc_electrons(added, gain_shaper))
     for name, rms in generator_shares(folder / "noise_shares.txt"):

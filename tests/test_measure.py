@@ -201,7 +201,7 @@ def test_noise_groups_add_up(tmp_path):
         "onoise_total.m.xdut.xsk.xamp.xn9.msky130_fd_pr__nfet_01v8.id = 1.9e-04\n"
         "onoise_total_r.xdut.xpz.xnet.xrd.rbody = 1.1e-04\n"
         "onoise_total_rbias = 1.0e-05\n")
-    groups = group_shares(path)
+    groups = group_shares(path, {"xm1"})
     assert groups["input_device"] == pytest.approx(3.0e-4, rel=1e-9)
     assert groups["csa_rest"] == pytest.approx(3.0e-4, rel=1e-9)
     assert groups["sk_opamp"] == pytest.approx(2.0e-4, rel=1e-9)
@@ -216,7 +216,7 @@ def test_noise_groups_short_of_total_fail(tmp_path):
     path.write_text("onoise_total = 5.0e-04\n"
                     "onoise_total.m.xdut.xcsa.xamp.xm1.msky130_fd_pr__nfet_01v8 = 2.5e-04\n")
     with pytest.raises(MeasurementError):
-        group_shares(path)
+        group_shares(path, {"xm1"})
 
 
 def test_pulse_bench_figures(tmp_path, capsys):

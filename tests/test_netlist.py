@@ -47,3 +47,18 @@ def test_multiplier_fails():
 def test_missing_block_fails():
     with pytest.raises(MeasurementError):
         netlist.pole_zero_units(".subckt pznet IN SUM OUT VSS\n.ends pznet\n")
+
+
+def test_input_devices_are_found_by_their_gate():
+    text = (".subckt csa_amp IN OUT VSS\n"
+            "X0 d1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15\n"
+            "X1 d1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15\n"
+            "X2 OUT d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+            "X3 IN OUT sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1\n"
+            ".ends csa_amp\n")
+    assert netlist.input_devices(text) == {"x0", "x1"}
+
+
+def test_input_device_missing_fails():
+    with pytest.raises(MeasurementError):
+        netlist.input_devices(".subckt csa_amp IN OUT VSS\nX2 OUT OUT VSS VSS nfet w=1 l=1\n.ends\n")

@@ -6,7 +6,7 @@ BENCH ?= pulse
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables cases bench test signoff check clean enc-record crossings
+.PHONY: all tables cases bench test layout layout-png signoff check clean enc-record crossings
 
 all: check
 
@@ -30,6 +30,16 @@ enc-record:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Charge amplifier layout, drawn into build/gds (never committed)
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/csa.py build/gds
+
+# Layout picture for the documents, through KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/csa.gds doc/csa_layout.png 1200 520
+
 # Crossings outside CI: make crossings STATE="what the design is"
 CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,ff_hot_high_rc,ss_cold_high_supply_low_rc
 crossings:
@@ -45,7 +55,7 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test layout signoff
 
 clean:
 	rm -rf build spec .pytest_cache

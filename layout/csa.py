@@ -689,25 +689,45 @@ class Bus:
 
 
 def place_row(cell, bus, modules, x0, y, below):
-    """Place modules left to right; a row below the bus faces up, one above it is mirrored to face down."""
+    """Place modules left to right; a row below the bus faces up, one above it is mirrored to face down.
+
+    An entry is (module, nets), or a list of (module, nets, offset) that share one place, such as capacitors
+    drawn over a resistor field."""
     x = x0
-    for module, nets in modules:
-        if below:
-            cell.add(gdstk.Reference(module.cell, (snap(x), snap(y - module.height))))
-            pad_y = y - PAD / 2
-        else:
-            cell.add(gdstk.Reference(module.cell, (snap(x), snap(y + module.height)), x_reflection=True))
-            pad_y = y + PAD / 2
-        for pin, xs in module.pins.items():
-            if pin not in nets:
-                raise ValueError(f"{module.cell.name} pin {pin} has no net")
-            for pin_x in xs:
-                bus.connect(cell, nets[pin], x + pin_x, pad_y, below)
-        missing = set(nets) - set(module.pins)
-        if missing:
-            raise ValueError(f"{module.cell.name} has no pin {sorted(missing)}")
-        x += module.width + GAP
+    for entry in modules:
+        group = entry if isinstance(entry, list) else [(entry[0], entry[1], 0.0)]
+        for module, nets, offset in group:
+            left = x + offset
+            if below:
+                cell.add(gdstk.Reference(module.cell, (snap(left), snap(y - module.height))))
+                pad_y = y - PAD / 2
+            else:
+                cell.add(gdstk.Reference(module.cell, (snap(left), snap(y + module.height)), x_reflection=True))
+                pad_y = y + PAD / 2
+            missing = set(module.pins) ^ set(nets)
+            if missing:
+                raise ValueError(f"{module.cell.name} pins and nets differ in {sorted(missing)}")
+            for pin, xs in module.pins.items():
+                for pin_x in xs:
+                    bus.connect(cell, nets[pin], left + pin_x, pad_y, below)
+        x += max(offset + module.width for module, _, offset in group) + GAP
     return x - GAP
+
+
+def overlay(base, nets, parts):
+    """Capacitors over a resistor field, left to right, each slid until its pads clear every other pad by 1.2 um"""
+    group = [(base, nets, 0.0)]
+    taken = [x for xs in base.pins.values() for x in xs]
+    offset = 0.0
+    for module, part_nets in parts:
+        while any(abs(offset + x - other) < 1.2 for xs in module.pins.values() for x in xs for other in taken):
+            offset = snap(offset + 0.1)
+        group.append((module, part_nets, offset))
+        taken += [offset + x for xs in module.pins.values() for x in xs]
+        offset = snap(offset + module.width + 1.5)
+    if offset - 1.5 > base.width:
+        raise ValueError(f"the capacitors over {base.cell.name} overhang it by {offset - 1.5 - base.width:.2f} um")
+    return group
 
 
 def fet(tag, drain, gate, source):
@@ -722,12 +742,28 @@ def joined(*maps, **more):
     return nets
 
 
+def filter_field(capacitors):
+    """The four 8 MOhm filter strings in one field, with an even number of strips each and enough of them that the
+    capacitors fit over the field"""
+    span = sum(module.width + 1.5 for module, _ in capacitors) + 8
+    strips = 80
+    while True:
+        strings = [(tag, 8024 / strips, strips) for tag in ("rfl", "rfn", "rfc", "rfb")]
+        field = resistor_field("csa_rfilter", "high", 0.35, strings)
+        if field.width >= span:
+            break
+        strips += 2
+    nets = {"R": "VSS"}
+    for tag, (start, end) in {"rfl": ("IBN", "pgf"), "rfn": ("nb", "nbf"), "rfc": ("vcnr", "vcn"),
+                              "rfb": ("vbpr", "vbp")}.items():
+        nets[f"{tag}.A"], nets[f"{tag}.B"] = start, end
+    return field, nets
+
+
 def amplifier_rows():
     """Modules of csa_amp, as the row under the bus and the row over it"""
     under = [
-        (mim("csa_cfl", 77.5, 77.5), {"T": "pgf", "BOT": "VDD"}),
-        (mim("csa_cfc", 77.5, 77.5), {"T": "vcn", "BOT": "VSS"}),
-        (mim("csa_cfb", 54.8, 54.8), {"T": "vbp", "BOT": "VDD"}),
+        (mim("csa_cdec", 22, 22), {"T": "IBN", "BOT": "VDD"}),
         (mos("csa_ppd", "pfet_01v8", 1, 0.5, [[("Mpd1", 1), ("Mpd2", 1), ("Mpd3", 1), ("Mpd4", 1), ("Mpd8", 1)]]),
          joined(fet("Mpd1", "IBN", "PDB", "VDD"), fet("Mpd2", "pgf", "PDB", "VDD"), fet("Mpd3", "v1", "PDB", "VDD"),
                 fet("Mpd4", "vbp", "PDB", "VDD"), fet("Mpd8", "vbpr", "PDB", "VDD"), B="VDD")),
@@ -759,24 +795,23 @@ def amplifier_rows():
         (mos("csa_nin", "nfet_01v8", 6.5, 0.15, [[("M1", 64)]] * 8),
          joined(fet("M1", "d1", "IN", "VSS"), B="VSS")),
     ]
+    capacitors = [
+        (mim("csa_cfl", 77.5, 77.5), {"T": "pgf", "BOT": "VDD"}),
+        (mim("csa_cfc", 77.5, 77.5), {"T": "vcn", "BOT": "VSS"}),
+        (mim("csa_cfb", 54.8, 54.8), {"T": "vbp", "BOT": "VDD"}),
+        (mim("csa_cfn", 44.7, 44.7), {"T": "nbf", "BOT": "VSS"}),
+        (mim("csa_cc", 28.3, 28.3), {"T": "cz", "BOT": "OUT"}),
+    ]
     over = [
-        (resistor("csa_rfl", "high", 0.35, 8024 / 67, 67), {"A": "IBN", "B": "pgf", "R": "VSS"}),
-        (resistor("csa_rfn", "high", 0.35, 8024 / 67, 67), {"A": "nb", "B": "nbf", "R": "VSS"}),
-        (resistor("csa_rfc", "high", 0.35, 8024 / 67, 67), {"A": "vcnr", "B": "vcn", "R": "VSS"}),
-        (resistor("csa_rfb", "high", 0.35, 8024 / 67, 67), {"A": "vbpr", "B": "vbp", "R": "VSS"}),
-        (resistor("csa_rb5", "high", 0.35, 109.42 / 4, 4), {"A": "VDD", "B": "sb5", "R": "VSS"}),
-        (resistor("csa_rb1", "high", 0.35, 59.25 / 2, 2), {"A": "VDD", "B": "sb1", "R": "VSS"}),
-        (resistor("csa_rb3", "high", 0.35, 59.25 / 2, 2), {"A": "VDD", "B": "sb3", "R": "VSS"}),
-        (resistor("csa_rb4", "high", 0.35, 49.21 / 2, 2), {"A": "scn", "B": "VSS", "R": "VSS"}),
-        (resistor("csa_rbd", "high", 0.35, 29.2, 1), {"A": "VDD", "B": "sbd", "R": "VSS"}),
-        (resistor("csa_r5", "high", 0.35, 6.57, 1), {"A": "VDD", "B": "s5", "R": "VSS"}),
+        overlay(*filter_field(capacitors), capacitors),
+        (resistor_field("csa_rbias", "high", 0.35, [("rb5", 109.42 / 4, 4), ("rb1", 59.25 / 2, 2), ("rb3", 59.25 / 2, 2),
+                                                   ("rb4", 49.21 / 2, 2), ("rbd", 29.2 / 2, 2), ("r5", 6.57 / 2, 2)]),
+         {"rb5.A": "VDD", "rb5.B": "sb5", "rb1.A": "VDD", "rb1.B": "sb1", "rb3.A": "VDD", "rb3.B": "sb3",
+          "rb4.A": "scn", "rb4.B": "VSS", "rbd.A": "VDD", "rbd.B": "sbd", "r5.A": "VDD", "r5.B": "s5", "R": "VSS"}),
         (resistor("csa_r3", "high", 5.73, 6.73, 1), {"A": "VDD", "B": "s3", "R": "VSS"}),
         (resistor("csa_rm1", "high", 1.41, 25.89, 1), {"A": "msrc1", "B": "VSS", "R": "VSS"}),
         (resistor("csa_rm2", "high", 1.41, 25.89, 1), {"A": "msrc2", "B": "VSS", "R": "VSS"}),
-        (mim("csa_cfn", 44.7, 44.7), {"T": "nbf", "BOT": "VSS"}),
         (resistor("csa_rz", "high", 1.41, 11.8, 1), {"A": "v1", "B": "cz", "R": "VSS"}),
-        (mim("csa_cc", 28.3, 28.3), {"T": "cz", "BOT": "OUT"}),
-        (mim("csa_cdec", 22, 22), {"T": "IBN", "BOT": "VDD"}),
     ]
     return under, over
 
@@ -815,7 +850,8 @@ def build(name, under, over, ports, floor, right_ports):
         if net not in nets:
             del bus.level[net]
     bus.draw(cell, 0 if not right_ports else None, x1 if right_ports else None, ports)
-    top = bus.y1 + max((module.height for module, _ in over), default=0) + GAP
+    parts = [part for entry in over for part in (entry if isinstance(entry, list) else [entry])]
+    top = bus.y1 + max((part[0].height for part in parts), default=0) + GAP
     rect(cell, "boundary", 0, 0, x1, top)
     return cell
 

@@ -830,9 +830,10 @@ def feedback_rows():
     return under, over
 
 
-# The input trunk lies at the bottom beside VSS, away from OUT, to keep its capacitance low.
-BUS_ORDER = ["IN", "VSS", "d1", "fold", "gmir", "v1", "OUT", "cz", "vcn", "vbp", "nbf", "pgf", "PD", "PDB", "RST",
-             "rrst", "nb", "vcnr", "vbpr", "IBN", "sbd", "s3", "s5", "sb1", "sb3", "sb5", "scn", "msrc1", "msrc2", "VDD"]
+# The input trunk lies at the bottom beside VSS and OUT at the top beside VDD, far from IN and from the filtered
+# gates. A few fF from OUT to vcn cost 20 dB of open-loop gain at 1 kHz, since vcn moves the input drain.
+BUS_ORDER = ["IN", "VSS", "d1", "vcn", "fold", "vbp", "gmir", "pgf", "PD", "PDB", "RST", "rrst", "nbf", "nb", "vcnr",
+             "vbpr", "IBN", "sbd", "s3", "s5", "sb1", "sb3", "sb5", "scn", "msrc1", "msrc2", "cz", "v1", "OUT", "VDD"]
 AMP_PORTS = ["IN", "OUT", "RST", "PD", "PDB", "IBN", "VDD", "VSS"]
 FEEDBACK_PORTS = ["IN", "OUT", "RST", "PD", "VSS"]
 

@@ -44,17 +44,34 @@ def parameters(words):
 
 
 def units(block, model):
-    """Two-terminal kit units of one model in a block, as (node, node, w, l) tuples."""
+    """Two-terminal kit units of one model in a block, as (node, node, w, l) tuples.
+
+    Magic names a resistor by its fixed-width model (res_xhigh_po_0p35) with l alone, and leaves shorted dummy
+    strips in; the first gives w, the second is skipped."""
     found = []
     for words in block:
         nodes = [word for word in words[1:] if "=" not in word]
-        if not nodes or nodes[-1].lower() != model:
+        if not nodes:
+            continue
+        name = nodes[-1].lower()
+        width = None
+        if name.startswith(model + "_"):
+            suffix = name[len(model) + 1:]
+            try:
+                width = float(suffix.replace("p", "."))
+            except ValueError:
+                continue
+        elif name != model:
             continue
         values = parameters(words)
         if "m" in values or "mult" in values:
             raise MeasurementError(f"{words[0]} carries a multiplier, so it is not one unit")
+        if width is not None and "w" not in values:
+            values["w"] = width
         if "w" not in values or "l" not in values:
             raise MeasurementError(f"{words[0]} has no w and l")
+        if nodes[0].lower() == nodes[1].lower():
+            continue
         found.append((nodes[0].lower(), nodes[1].lower(), float(values["w"]), float(values["l"])))
     return found
 

@@ -62,3 +62,16 @@ def test_input_devices_are_found_by_their_gate():
 def test_input_device_missing_fails():
     with pytest.raises(MeasurementError):
         netlist.input_devices(".subckt csa_amp IN OUT VSS\nX2 OUT OUT VSS VSS nfet w=1 l=1\n.ends\n")
+
+
+def test_extracted_strings_are_read():
+    feedback = "\n".join(f"X{index} n{index} n{index + 1} VSS sky130_fd_pr__res_xhigh_po_0p35 l=56.5"
+                         for index in range(60))
+    text = (".subckt csa_feedback IN OUT RST PD VSS\n"
+            + feedback.replace("n0 ", "OUT ").replace("n60 ", "IN ") + "\n"
+            "X60 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=56.5\n"
+            "X61 IN OUT sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1\n.ends\n")
+    found = netlist.units(netlist.subcircuits(text)["csa_feedback"][1], netlist.RESISTOR_UNIT)
+    assert len(found) == 60
+    assert {unit[2:] for unit in found} == {(0.35, 56.5)}
+    assert netlist.series_count(found, "out", "in") == 60

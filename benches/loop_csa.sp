@@ -1,4 +1,5 @@
 * loop_csa
+.include ../cells/csa.spice
 .include ../cells/pzgain.spice
 
 VDD vdd 0 {vdd}

@@ -1,4 +1,5 @@
 Andivo wakeup bench
+.include ../cells/csa.spice
 .include ../cells/pzgain.spice
 .include ../cells/shaper.spice
 .include ../cells/andivo.spice

@@ -6,7 +6,7 @@ BENCH ?= pulse
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables cases bench test layout layout-png signoff check clean enc-record crossings
+.PHONY: all tables cases bench test layout extract layout-png signoff check clean enc-record crossings
 
 all: check
 
@@ -35,6 +35,13 @@ layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/csa.py build/gds
 
+# Magic's extraction of the drawn cells, with parallel fingers merged for simulation
+extract: layout
+	signoff extract signoff/csa.toml -D merged= --out build/signoff/extract
+	for cell in csa_amp csa_feedback; do \
+		$(PYTHON) layout/merge.py build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
+	done
+
 # Layout picture for the documents, through KLayout's Python module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-png: layout
@@ -55,7 +62,7 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-check: test layout signoff
+check: test extract signoff
 
 clean:
 	rm -rf build spec .pytest_cache

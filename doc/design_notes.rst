@@ -384,3 +384,55 @@ at 1.71 V the CSA output rises more slowly (235 against 270 mV 20 ns after
 the charge at ff, 85 C), which adds about 10 ns more. The case is not mended
 yet and stands in the pending list.
 yet and stands in the pending list.
+
+The charge amplifier could not be opened inside one extracted cell
+-------------------------------------------------------------------
+
+The loop bench ``loop_csa`` measures the CSA's loop gain on a second copy of
+the amplifier, opened between csa_amp and csa_feedback. Signed off as one
+drawn cell ``csa``, the extracted netlist is flat, so the bench could only open
+the schematic copy and the loop row would not have judged the drawn layout.
+The CSA is therefore drawn as two cells, csa_amp and csa_feedback, each with
+its own DRC, LVS and extraction, and cells/csa.spice only joins them. The two
+cells put their common trunks (IN, OUT, RST, PD, VSS) at the same heights, so
+that they join by abutment in the ``csa`` picture cell with no wire between
+them.
+
+OUT beside the cascode gate trunk cost 20 dB of loop gain
+---------------------------------------------------------
+
+In the first bus order the trunk of OUT ran two tracks from the trunk of vcn,
+the filtered gate of the input cascode. The extracted csa_amp held 5.3 fF from
+OUT to vcn, and ``loop_csa`` gave an open-loop gain of 95.6 dB at 1 kHz
+against 114.8 dB on the schematic (tt). Removing that one capacitor from a copy
+of the extracted netlist gave 116.0 dB back. Above the filter's 1.7 kHz corner
+vcn follows OUT by 5.3 fF over 12 pF, the cascode's source (the input drain)
+follows vcn, and the input device's output conductance turns that into
+current, a feedback path at about 1e-5 of OUT. OUT's trunk now lies at the
+top of the bus beside VDD, and vcn's next to d1 and fold, the cascode's own
+nodes. The extracted open-loop gain is 111.4 dB at tt, 111.4 dB at ss_cold and
+109.9 dB at ff_hot (``signoff run signoff/csa.toml``).
+
+A full met4 top plate reads as 4 % more MIM capacitance
+-------------------------------------------------------
+
+With met4 over the whole capm rectangle and a via3 grid, Magic's extraction
+added about 0.085 fF/um2 from the top plate to the met3 bottom plate beside
+the device, 12.9 fF on Cf and 508 fF on a 77.5 um capacitor. Magic orders the
+capm plane after met5, so it never screens met4 from met3 under the device,
+and the capacitance is not in the silicon. Each capacitor is therefore fed at
+one corner of capm through a 3 by 3 via3 patch under a small met4 pad. The
+false part is then 0.40 fF on every size. The capm plate spreads the charge
+from that corner; the RC of that spread is well under 1 ns on an assumed
+sheet resistance that the kit does not give.
+
+Extracted resistors carry fixed-width names
+-------------------------------------------
+
+Magic writes each poly resistor strip as ``sky130_fd_pr__res_xhigh_po_0p35``
+(or ``res_high_po_0p35``) with l alone, and keeps the shorted dummy strips at
+the ends of each array as devices with all three nodes on VSS. The kit's
+combined library maps the fixed-width names onto the generic model with w set,
+so the simulation is the same, but the noise bench's unit count found no
+units. ``andivo/netlist.py`` now takes w from the fixed-width name and skips
+units whose two ends are one node.

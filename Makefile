@@ -16,7 +16,7 @@ tables:
 cases:
 	PYTHONPATH=. $(PYTHON) tests/cases/make_cases.py
 
-bench:
+bench: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ENC attempt record: make enc-record ATTEMPT=N STATE="what changed"

@@ -436,3 +436,19 @@ combined library maps the fixed-width names onto the generic model with w set,
 so the simulation is the same, but the noise bench's unit count found no
 units. ``andivo/netlist.py`` now takes w from the fixed-width name and skips
 units whose two ends are one node.
+
+Extracted fingers made the channel benches four times slower
+------------------------------------------------------------
+
+Magic writes each finger as its own device, so the extracted csa_amp held 1114
+instances, 512 of them the input device, against 50 lines in the schematic. One
+pulse run at tt took 94 s against 25 s, and the 63 pulse runs of ``signoff run
+signoff/andivo.toml`` (the tail row's 20 mismatch samples at each corner among
+them) took 20 minutes, which would have taken CI past its 30-minute aim. The
+configurations now simulate Magic's netlist with the fingers that share model,
+size, junctions and nodes merged into one instance with m (``make extract``,
+layout/merge.py), and keep every capacitor Magic found. The merged run gives
+the same figures (loop phase margin 52.364 against 52.365 deg at ff_hot) in a
+quarter of the time. A merged device draws one mismatch sample for all its
+fingers, as the schematic's m= lines always did, so the tail row's mismatch
+runs treat the input device as the schematic does.

@@ -831,9 +831,10 @@ def feedback_rows():
 
 
 # The input trunk lies at the bottom beside VSS and OUT at the top beside VDD, far from IN and from the filtered
-# gates. A few fF from OUT to vcn cost 20 dB of open-loop gain at 1 kHz, since vcn moves the input drain.
+# gates. A few fF from OUT to vcn cost 20 dB of open-loop gain at 1 kHz, since vcn moves the input drain. IBN
+# lies above VDD, away from the replica nodes that the reset switches kick when RST falls.
 BUS_ORDER = ["IN", "VSS", "d1", "vcn", "fold", "vbp", "gmir", "pgf", "PD", "PDB", "RST", "rrst", "nbf", "nb", "vcnr",
-             "vbpr", "IBN", "sbd", "s3", "s5", "sb1", "sb3", "sb5", "scn", "msrc1", "msrc2", "cz", "v1", "OUT", "VDD"]
+             "vbpr", "sbd", "s3", "s5", "sb1", "sb3", "sb5", "scn", "msrc1", "msrc2", "cz", "v1", "OUT", "VDD", "IBN"]
 AMP_PORTS = ["IN", "OUT", "RST", "PD", "PDB", "IBN", "VDD", "VSS"]
 FEEDBACK_PORTS = ["IN", "OUT", "RST", "PD", "VSS"]
 

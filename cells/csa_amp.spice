@@ -92,7 +92,9 @@ XMbyp3 vcnr RST vcn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 
 * Fold cascode gate
 * replica of XM4 under 110 kOhm, so the fold node sits 0.55 V below VDD
-Xrb5 VDD sb5 VSS sky130_fd_pr__res_high_po w=0.35 l=109.42
+* Two strips of 54.21 um give the resistance of one of 109.42 um, since each strip has its own head.
+Xrb5a VDD sb5a VSS sky130_fd_pr__res_high_po w=0.35 l=54.21
+Xrb5b sb5a sb5 VSS sky130_fd_pr__res_high_po w=0.35 l=54.21
 XMb5 vbpr vbpr sb5 VDD sky130_fd_pr__pfet_01v8 w=7.125 l=0.15 ad=2.07 as=2.07 pd=14.83 ps=14.83
 XMb6 vbpr nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38
 

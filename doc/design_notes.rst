@@ -452,3 +452,16 @@ the same figures (loop phase margin 52.364 against 52.365 deg at ff_hot) in a
 quarter of the time. A merged device draws one mismatch sample for all its
 fingers, as the schematic's m= lines always did, so the tail row's mismatch
 runs treat the input device as the schematic does.
+
+Split bias resistors moved the CSA's currents
+---------------------------------------------
+
+The first layout drew the bias degeneration resistors as series strips (rbd
+and r5 in two, rb5 in four), while the schematic gives each as one device. The
+kit's res_high_po adds about 0.9 kOhm of head and end resistance for each
+strip, so r5 (6.6 kOhm) grew by 14 % and rbd by 3 %, against r3 in one wide
+strip. The mirror ratios moved, and the extracted CSA drew 785 uA against
+770 uA on the schematic (``supply`` at tt). Every bias resistor is now one
+strip as in the schematic, except rb5, which is two strips of 54.21 um in both
+the schematic and the layout, the resistance of one 109.42 um strip. The
+extracted CSA draws 770.2 uA (schematic 770.3 uA).

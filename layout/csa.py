@@ -804,8 +804,8 @@ def amplifier_rows():
     ]
     over = [
         overlay(*filter_field(capacitors), capacitors),
-        (resistor_field("csa_rbias", "high", 0.35, [("rb5", 109.42 / 4, 4), ("rb1", 59.25 / 2, 2), ("rb3", 59.25 / 2, 2),
-                                                   ("rb4", 49.21 / 2, 2), ("rbd", 29.2 / 2, 2), ("r5", 6.57 / 2, 2)]),
+        (resistor_field("csa_rbias", "high", 0.35, [("rb5", 54.21, 2), ("rb1", 59.25, 1), ("rb3", 59.25, 1),
+                                                   ("rb4", 49.21, 1), ("rbd", 29.2, 1), ("r5", 6.57, 1)]),
          {"rb5.A": "VDD", "rb5.B": "sb5", "rb1.A": "VDD", "rb1.B": "sb1", "rb3.A": "VDD", "rb3.B": "sb3",
           "rb4.A": "scn", "rb4.B": "VSS", "rbd.A": "VDD", "rbd.B": "sbd", "r5.A": "VDD", "r5.B": "s5", "R": "VSS"}),
         (resistor("csa_r3", "high", 5.73, 6.73, 1), {"A": "VDD", "B": "s3", "R": "VSS"}),

@@ -465,3 +465,17 @@ strip. The mirror ratios moved, and the extracted CSA drew 785 uA against
 strip as in the schematic, except rb5, which is two strips of 54.21 um in both
 the schematic and the layout, the resistance of one 109.42 um strip. The
 extracted CSA draws 770.2 uA (schematic 770.3 uA).
+
+IBN beside vbpr let the RST edge into the start-up row
+------------------------------------------------------
+
+With IBN's trunk next to vbpr's (18.5 fF in the extracted csa_amp), the charge
+that the vbpr bypass switch throws when RST falls reached IBN, and in one run
+of ``signoff run signoff/andivo.toml`` the bias start-up row read 14.6 us at
+ss_cold against its 10 us: the CSA's bias current stepped out of its 2 % band
+by 2.3 % for one time step at the RST edge, 14.6 us after PD was released.
+IBN's trunk now lies above VDD's, away from every replica node, and the row
+reads 7.8 us. A larger IBN decoupling capacitor (2 pF for 1 pF) was tried
+and did not help (1.9 % at the edge), so it was not kept. The edge still moves
+all four bias currents by 1.0 to 1.6 % at ss_cold, against 0.54 % on the
+schematic, and that case is on the pending list.

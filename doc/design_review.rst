@@ -6,9 +6,13 @@ worked concrete cases through it by hand and by linear models, without circuit
 simulation. Findings DR1 to DR19 were fixed in the plan before the circuits
 were drawn. DR20 to DR25 came from a review of the first cut and of the revised
 noise plan, each checked by a one-device ngspice run or by the first cut's own
-figures, and were fixed in the circuits and benches. The last column names the bench or test that covers it and what that
-bench gave on the schematic in ``signoff run signoff/andivo.toml`` at the CI
-corners (tt, ss_cold, ff_hot).
+figures, and were fixed in the circuits and benches. DR26 to DR31 came from
+drawing the charge amplifier, each found in the runs of its extracted netlist,
+and were fixed in the layout, the schematic or the configurations. The last
+column names the bench or test that covers it and what that bench gave in
+``signoff run signoff/andivo.toml`` at the CI corners (tt, ss_cold, ff_hot),
+with the charge amplifier extracted from its layout and the other blocks on
+their schematics.
 
 Severity is *serious* where the fault would fail a binding row or stop the
 channel, and *minor* where it hides a fault or costs margin.
@@ -30,9 +34,9 @@ channel, and *minor* where it hides a fault or costs margin.
      - A Miller class-A output stage inside the Rf, Cf loop, with at least
        80 dB of open-loop gain and at most 100 Ohm closed-loop output resistance
        at 1 MHz, both with the PZ network attached.
-     - ``loop_csa`` prints ``rout_1mhz_ohm`` (58 to 80 Ohm) and
-       ``open_loop_gain_db`` (112.8 to 114.8 dB); ``pulse`` gives ``tau_ns``
-       154.1 ns at tt and the gain inside its window at every corner. The
+     - ``loop_csa`` prints ``rout_1mhz_ohm`` (63 to 88 Ohm) and
+       ``open_loop_gain_db`` (109.3 to 110.6 dB); ``pulse`` gives ``tau_ns``
+       154.6 ns at tt and the gain inside its window at every corner. The
        gain's sensitivity to a 20 % bias change was not run.
    * - DR2
      - A shared 40 MHz opamp as the Sallen-Key follower passes its input noise
@@ -42,14 +46,14 @@ channel, and *minor* where it hides a fault or costs margin.
        own faster pzamp.
      - ``noise`` prints each generator group. The SK opamp gives 98 e- at
        ff_hot, over its 60 e- line (see the design notes), and
-       ``enc_electrons`` is 423 e- at ff_hot, recorded out of reach (DR20).
+       ``enc_electrons`` is 426 e- at ff_hot, recorded out of reach (DR20).
    * - DR3
      - The ENC budget used the CR-RC noise index for sources after the CR, and
        left out the folded-branch sink, so it came to 290 to 315 e- at ff_hot.
      - serious
      - The budget is restated source by source with its own transfer function.
-     - ``noise`` at ff_hot, per-group list (input device 360 e-, CSA rest
-       121 e-, SK opamp 98 e-, Sallen-Key network 93 e-, added 74 e-,
+     - ``noise`` at ff_hot, per-group list (input device 361 e-, CSA rest
+       125 e-, SK opamp 98 e-, Sallen-Key network 94 e-, added 74 e-,
        PZ network 72 e-, pzamp 60 e-, bias 38 e-).
    * - DR4
      - The cap corners move Cf by +13 % and -12 %, and the CSA's charge deficit
@@ -57,17 +61,17 @@ channel, and *minor* where it hides a fault or costs margin.
      - serious
      - The typical gain, deficit included, is centred at 2.46 mV/fC.
      - ``pulse`` prints ``gain_margin_low_pct`` and ``gain_margin_high_pct``:
-       1.3 % at ss_cold, under the 1.5 % this finding asked for, and 2.0 % at
-       ff_hot.
+       0.90 % at ss_cold, under the 1.5 % this finding asked for (1.3 % on
+       the schematic), and 2.5 % at ff_hot.
    * - DR5
      - Rf's body capacitance makes the CSA decay about 5 % faster than Rf Cf,
        and 0.69 um units would give a +1.8 % tail.
      - serious
      - 0.35 um Rf units, and the C_d unit count set from the fitted CSA decay.
      - The CSA decay fit (7.10 us at tt, 56 units at every corner) is noted
-       in ``cells/csa.spice``; ``pulse`` gives ``tail_pct`` of 0.083 % or less
-       at every corner and 0.160 % or less over 20 mismatch samples at each
-       corner. The tail on the extracted CSA is not run yet.
+       in ``cells/csa_feedback.spice``; ``pulse`` gives ``tail_pct`` of
+       0.137 % or less at every corner and 0.255 % or less over 20 mismatch
+       samples at each corner.
    * - DR6
      - In power-down the pzamp output device's gate floated, and it fed 2 to
        3.4 uA through R2, R_d and R_pz into the clamped CSA output at ff_hot.
@@ -83,7 +87,7 @@ channel, and *minor* where it hides a fault or costs margin.
      - lvt input pairs, VREF at 0.79 VDD and a body-tied lvt follower, with A
        lowered to 1.87.
      - ``linearity`` prints each node's extreme for every pulse (at ss_cold,
-       160 fC: PZ output 0.65 V, SK output 1.02 V, OUT 0.40 V). At the 1.71 V
+       160 fC: PZ output 0.66 V, SK output 1.03 V, OUT 0.40 V). At the 1.71 V
        crossings with low passives (``doc/records/crossings.txt``) the PZ
        output falls to 0.51 V, the SK output to 0.93 V and OUT to 0.32 V,
        with INL 0.51 % or less.
@@ -95,7 +99,7 @@ channel, and *minor* where it hides a fault or costs margin.
        2 ns step bound.
      - ``tests/test_measure.py`` undershoot and overshoot cases. The planted
        fault ``tests/faults/rpz_one_unit_long.patch`` (R_pz two units long)
-       turns the tail row from pass to fail in ``signoff run`` (2.03 % at
+       turns the tail row from pass to fail in ``signoff run`` (2.07 % at
        tt).
    * - DR9
      - Linearity pulses 5 to 10 us apart left 0.16 to 0.48 V on CSA_OUT before
@@ -110,14 +114,14 @@ channel, and *minor* where it hides a fault or costs margin.
      - minor
      - The ENC is taken at the shaper output and the OUT figure is printed
        beside it.
-     - ``noise`` prints ``enc_electrons`` (383 e- at tt) and
-       ``enc_at_out_electrons`` (563 e- at tt).
+     - ``noise`` prints ``enc_electrons`` (386 e- at tt) and
+       ``enc_at_out_electrons`` (566 e- at tt).
    * - DR11
      - The CSA loop was not checked with RST closed.
      - minor
      - ``loop_csa`` measures both states and prints the worse.
-     - ``loop_csa``: 72 deg with RST open and 60 deg with RST closed at tt,
-       53.7 deg at ff_hot (RST closed, the worse).
+     - ``loop_csa``: 71 deg with RST open and 59 deg with RST closed at tt,
+       52.7 deg at ff_hot (RST closed, the worse).
    * - DR12
      - The folded cascode inverts and the class-A stage inverts again, so the
        CSA feedback is positive and the channel latches at VSS on wake-up.
@@ -126,14 +130,14 @@ channel, and *minor* where it hides a fault or costs margin.
        non-inverting, and the PMOS common-source stage inverts once.
      - ``loop_csa`` prints the amplifier's phase at 10 Hz (180 deg, so the
        loop is negative); ``wakeup`` shows IN leaving VSS and settling within
-       2 mV in 5.2 to 7.5 us, and CSA_OUT in 20 to 38 us.
+       2 mV in 5.3 to 7.6 us, and CSA_OUT in 16 to 37 us.
    * - DR13
      - The pzamp sink was sized for the SK resistor current alone, while the R2
        current is of the same size, so large pulses lose the virtual ground.
      - serious
      - The pzamp output sinks 1.3 times the R2, SK resistor and Miller currents
        together, by a class-AB stage (see DR17).
-     - ``linearity`` prints the pzamp input's departure from VREF (161 mV at
+     - ``linearity`` prints the pzamp input's departure from VREF (156 mV at
        ff_hot, 160 fC); INL 0.33 % or less.
    * - DR14
      - The fold node held by a 40 uA cascode swings 11 to 17 times the input,
@@ -142,8 +146,8 @@ channel, and *minor* where it hides a fault or costs margin.
      - serious
      - An NMOS cascode carrying the full input current holds the input
        device's drain.
-     - ``loop_csa`` prints ``input_capacitance_pf`` (4.76 to 4.81 pF, 15.1 pF
-       in total with the detector and Cf) for the 0.15 um input device behind
+     - ``loop_csa`` prints ``input_capacitance_pf`` (4.94 to 5.00 pF drawn,
+       15.3 pF in total with the detector and Cf) for the 0.15 um input device behind
        its lvt cascode; ``noise`` prints the groups.
    * - DR15
      - A 30 uA class-A second stage in the SK opamp slews from about 88 fC
@@ -153,24 +157,24 @@ channel, and *minor* where it hides a fault or costs margin.
      - ``loop_sk``: 89.5 deg or more. The SK opamp's output is now class AB
        (an NMOS common-source driver and a PMOS source whose gate follows x1,
        23 uA standing at tt, see DR22), and ``linearity`` prints
-       ``sk_source_margin`` (1.80 or more) and the first stage's
-       ``sk_slew_margin`` (1.51 or more) for 160 fC.
+       ``sk_source_margin`` (1.82 or more) and the first stage's
+       ``sk_slew_margin`` (1.52 or more) for 160 fC.
    * - DR16
      - A small reset switch puts the RST-closed loop crossover at 19 to 25 MHz
        with almost no phase margin.
      - serious
      - A res_high_po resistor of 100 to 200 kOhm in series with the switch, and
        RST held for at least 5 R C_tot.
-     - ``loop_csa`` with RST closed (53.7 deg or more); ``wakeup`` prints IN's
-       error when RST falls (0.08 mV or less) and the hold (10.0 to 14.6 us,
-       against 5 R C_tot of 10.5 us at tt with 140 kOhm and 15.1 pF).
+     - ``loop_csa`` with RST closed (52.7 deg or more); ``wakeup`` prints IN's
+       error when RST falls (0.19 mV or less) and the hold (10.0 to 14.6 us,
+       against 5 R C_tot of 10.7 us at tt with 140 kOhm and 15.3 pF).
    * - DR17
      - A class-A pzamp sink sized at tt falls short at the cold crossing with
        8 uA of bias, and its own Miller current was never counted.
      - serious
      - A class-AB pzamp output stage.
      - ``linearity`` prints the pzamp driver's least current as a share of
-       its standing current (6.7 % or more for 160 fC at the CI corners and
+       its standing current (6.9 % or more for 160 fC at the CI corners and
        2.7 % at the cold 1.71 V crossing, so the class-AB sink never runs
        out), the sink's peak current and the input's departure. The sink's
        available current is not printed by a bench (pending).
@@ -184,7 +188,7 @@ channel, and *minor* where it hides a fault or costs margin.
        and its spread uses up the gain window.
      - minor
      - At least 80 dB of CSA open-loop gain with the PZ network attached.
-     - ``loop_csa`` prints ``open_loop_gain_db`` (112.8 to 114.8 dB);
+     - ``loop_csa`` prints ``open_loop_gain_db`` (109.3 to 110.6 dB);
        ``pulse`` prints the gain margins.
    * - DR20
      - The revised plan took the input capacitance from the operating point's
@@ -196,11 +200,12 @@ channel, and *minor* where it hides a fault or costs margin.
        fingers) at 620 uA, every other generator group is reduced, and the ENC
        row is recorded out of reach with its best figure.
      - ``noise`` prints the ENC of each generator group at every corner;
-       ``loop_csa`` prints ``input_capacitance_pf`` (4.76 to 4.81 pF). Three
-       attempts are recorded in ``doc/records``: 541, 449 and 423 e- at
-       ff_hot. The input device alone gives 360 e- at ff_hot, and the CSA's
-       other devices (121 e-), the SK opamp (98 e-) and the bias (38 e-) miss
-       their budget lines (70, 60 and 20 e-).
+       ``loop_csa`` prints ``input_capacitance_pf`` (4.94 to 5.00 pF drawn).
+       Three attempts are recorded in ``doc/records``: 541, 449 and 423 e-
+       at ff_hot on the schematic, 426 e- with the CSA drawn. The input device
+       alone gives 361 e- at ff_hot, and the CSA's other devices (125 e-), the
+       SK opamp (98 e-) and the bias (38 e-) miss their budget lines (70, 60
+       and 20 e-).
    * - DR21
      - A mismatch sample of the pulse bench at ff_hot found a false operating
        point (IN at -0.54 V, CSA_OUT at -1.0 V), and tail_mismatch ran at tt
@@ -211,7 +216,7 @@ channel, and *minor* where it hides a fault or costs margin.
        baseline that drifts by more than 0.2 mV/us. The level checks are
        unchanged.
      - ``tail_mismatch`` at every corner in ``signoff run``: 20 samples a
-       corner, worst 0.160 % at ss_cold.
+       corner, worst 0.255 % at ss_cold.
    * - DR22
      - The SK opamp cannot have 5 nV/rtHz and its slew in 90 uA.
      - serious
@@ -225,7 +230,7 @@ channel, and *minor* where it hides a fault or costs margin.
        currents past their output stages.
      - serious
      - R stays near 14 kOhm (13.6 kOhm) with 10 pF and 5 pF.
-     - ``linearity`` prints the pzamp sink peak (140 uA at ff_hot) and the
+     - ``linearity`` prints the pzamp sink peak (139 uA at ff_hot) and the
        SK margins at every CI corner, and at both 1.71 V crossings in
        ``doc/records/crossings.txt``.
    * - DR24
@@ -233,11 +238,65 @@ channel, and *minor* where it hides a fault or costs margin.
        peaking-time stretch row pass.
      - minor
      - No delay target. The stretch row stays printed as unmet.
-     - ``pulse`` prints ``peak_time_ns`` at every corner (284 ns at tt,
-       340 ns at ss_cold, 236 ns at ff_hot).
+     - ``pulse`` prints ``peak_time_ns`` at every corner (285 ns at tt,
+       340 ns at ss_cold, 237 ns at ff_hot).
    * - DR25
      - The revision named a second MIM capacitor that the kit does not have.
      - minor
      - Where stacked capacitors are needed, the second is
        sky130_fd_pr__cap_mim_m3_2. No cell stacks capacitors yet.
      - None needed beyond the netlists' simulation.
+   * - DR26
+     - Signed off as one drawn cell, the CSA's extracted netlist is flat, so
+       ``loop_csa`` could open only a schematic copy of the loop and the loop
+       row would not have judged the layout.
+     - serious
+     - The CSA is drawn as two abutting cells, csa_amp and csa_feedback,
+       each with its own DRC, LVS and extraction; cells/csa.spice joins them.
+     - ``signoff run signoff/csa.toml``: loop margin on the drawn block alone
+       52.7 deg at ff_hot (59.0 at tt, 66.0 at ss_cold).
+   * - DR27
+     - OUT's trunk ran two tracks from vcn, the input cascode's filtered gate.
+       5.3 fF from OUT to vcn moved the input drain and cut the open-loop gain
+       at 1 kHz from 114.8 to 95.6 dB (tt).
+     - minor
+     - OUT's trunk lies at the top of the bus beside VDD, vcn's beside d1 and
+       fold.
+     - ``loop_csa`` prints ``open_loop_gain_db``: 109.3 to 110.6 dB extracted.
+   * - DR28
+     - A met4 top plate over the whole capm reads in Magic's extraction as
+       about 4 % more MIM capacitance (12.9 fF on Cf), which is not in the
+       silicon and would take the gain at ss_cold under its limit.
+     - serious
+     - Each MIM is fed at one corner of capm through a 3 by 3 via3 patch; the
+       false part is 0.40 fF on every size.
+     - The extracted csa_feedback holds Cf (12.1 um by 12.1 um) and 0.99 fF
+       from IN to OUT; ``pulse`` gives 2.144 mV/fC at ss_cold.
+   * - DR29
+     - Bias resistors drawn as several strips each gained about 0.9 kOhm of
+       head resistance a strip (r5 14 %), and the extracted CSA drew 785 uA
+       against 770 uA.
+     - minor
+     - Every bias resistor is one strip as in the schematic; rb5 is two strips
+       of 54.21 um in both.
+     - ``supply`` at tt: CSA 770.2 uA extracted, 770.3 uA schematic.
+   * - DR30
+     - IBN's trunk lay beside vbpr's (18.5 fF). When RST fell, the bypass
+       switch's charge on vbpr reached IBN, and the bias start-up row read
+       14.6 us at ss_cold in one run.
+     - serious
+     - IBN's trunk lies above VDD, away from the replica nodes.
+     - ``wakeup`` prints ``startup_us``: 7.8 us at ss_cold. The RST edge
+       still moves every bias current by 1.0 to 1.6 % at ss_cold (0.54 % on
+       the schematic), within 0.4 % of the 2 % band; it is on the pending
+       list.
+   * - DR31
+     - Magic writes every finger as a device (1114 in csa_amp), and the pulse
+       bench's 63 runs took 20 minutes, which would have taken CI past its
+       30-minute aim.
+     - minor
+     - The configurations simulate Magic's netlist with parallel fingers
+       merged into one line with m and every capacitor kept (``make
+       extract``).
+     - The merged and unmerged netlists give the same loop margin (52.364 and
+       52.365 deg at ff_hot); ``tests/test_merge.py``.

@@ -16,47 +16,74 @@ The pulse at OUT goes negative from a baseline of about 0.8 V for the electrons 
 
 ## Results
 
-The table gives every row of the specification as the current schematic meets it. Each figure comes from the schematic (estimated wire loads, no extraction).
+The table gives every row of the specification as the channel meets it now. The charge amplifier (csa_amp and csa_feedback) is simulated from its drawn layout, extracted by Magic (capacitance only, parallel fingers merged, see below), and the other blocks from their schematics with estimated wire loads. The source column says which: *CSA extracted* means the charge amplifier extracted and every other block schematic.
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| ENC at 10 pF, shaper output | at most 300 e- | 423 e-, out of reach (recorded) | ff_hot | schematic |
-| Conversion gain at OUT | 2.125 to 2.875 mV/fC | 2.153 to 2.817 mV/fC | ss_cold, ff_hot | schematic |
-| Integral nonlinearity, 0 to 160 fC | at most 1 % | 0.33 % | ff_hot | schematic |
-| Residual tail 2 us after the peak | at most 0.5 % | 0.083 % | ss_cold | schematic |
-| Residual tail under mismatch, 20 samples at each corner | at most 0.5 % | 0.160 % | ss_cold | schematic |
-| Wake-up to OUT within 2 mV | at most 50 us | 25.4 us | ss_cold | schematic |
-| Active power | at most 2.2 mW | 2.079 mW | tt | schematic |
-| Power-down current | at most 2 uA | 0.21 uA | ff_hot | schematic |
-| Shaping time constant 1/a, fitted at OUT | 142.5 to 157.5 ns | 154.1 ns | tt | schematic |
-| Pulse shape error | at most 3 % | 2.73 % | ff_hot | schematic |
-| CSA loop phase margin, RST open and closed | at least 45 deg | 53.7 deg | ff_hot | schematic |
+| ENC at 10 pF, shaper output | at most 300 e- | 426 e-, out of reach (recorded) | ff_hot | CSA extracted |
+| Conversion gain at OUT | 2.125 to 2.875 mV/fC | 2.144 to 2.803 mV/fC | ss_cold, ff_hot | CSA extracted |
+| Integral nonlinearity, 0 to 160 fC | at most 1 % | 0.33 % | ff_hot | CSA extracted |
+| Residual tail 2 us after the peak | at most 0.5 % | 0.137 % | ss_cold | CSA extracted |
+| Residual tail under mismatch, 20 samples at each corner | at most 0.5 % | 0.255 % | ss_cold | CSA extracted |
+| Wake-up to OUT within 2 mV | at most 50 us | 25.5 us | ss_cold | CSA extracted |
+| Active power | at most 2.2 mW | 2.079 mW | tt | CSA extracted |
+| Power-down current | at most 2 uA | 0.21 uA | ff_hot | CSA extracted |
+| Shaping time constant 1/a, fitted at OUT | 142.5 to 157.5 ns | 154.6 ns | tt | CSA extracted |
+| Pulse shape error | at most 3 % | 2.57 % | ff_hot | CSA extracted |
+| CSA loop phase margin, RST open and closed | at least 45 deg | 52.7 deg | ff_hot | CSA extracted |
+| CSA loop phase margin, drawn block alone (`signoff/csa.toml`) | at least 45 deg | 52.7 deg | ff_hot | extracted layout |
 | PZ stage loop phase margin | at least 45 deg | 54.2 deg | ff_hot | schematic |
 | SK opamp loop phase margin | at least 45 deg | 89.5 deg | ff_hot | schematic |
-| Bias start-up | at most 10 us | 7.6 us | ss_cold | schematic |
+| Bias start-up | at most 10 us | 7.8 us | ss_cold | CSA extracted |
 | Model peak against transistors | at most 2 % | not built | | |
-| ENC, stretch | at most 200 e- | 423 e- | ff_hot | schematic |
-| Peaking time, stretch | 212 to 259.2 ns | 236 to 340 ns | ff_hot, ss_cold | schematic |
+| ENC, stretch | at most 200 e- | 426 e- | ff_hot | CSA extracted |
+| Peaking time, stretch | 212 to 259.2 ns | 237 to 340 ns | ff_hot, ss_cold | CSA extracted |
 
-Every value is the worst over the CI corners (tt at 1.8 V and 27 C, ss_cold at 1.71 V and -40 C, ff_hot at 1.89 V and 85 C) from `signoff run signoff/andivo.toml` on 2026-12-22. The gain keeps 1.3 % of margin to its lower limit at ss_cold and 2.0 % to its upper limit at ff_hot. The pulse peaks 284 ns after the charge at tt, 340 ns at ss_cold and 236 ns at ff_hot, against the ideal 235.6 ns, because the stages add about 50 ns of delay.
+Every value is the worst over the CI corners (tt at 1.8 V and 27 C, ss_cold at 1.71 V and -40 C, ff_hot at 1.89 V and 85 C) from `signoff run signoff/andivo.toml` and `signoff run signoff/csa.toml` on 2026-12-22. The gain keeps 0.90 % of margin to its lower limit at ss_cold (1.3 % on the schematic) and 2.5 % to its upper limit at ff_hot. The pulse peaks 285 ns after the charge at tt, 340 ns at ss_cold and 237 ns at ff_hot, against the ideal 235.6 ns, because the stages add about 50 ns of delay.
+
+### Charge amplifier layout
+
+layout/csa.py draws the charge amplifier in gdstk as two cells that abut: csa_amp (the amplifier, its bias replicas and gate filters) and csa_feedback (Cf, Rf, the reset switch with its 140 kOhm series resistor, and the input clamp). It is two cells so that the loop bench can open the loop between them on the extracted netlists. Every device comes from the script's own functions: MOS finger arrays with dummy poly lines at both ends of each island and a substrate or N-well ring, poly resistor strings of identical strips linked at alternate ends with shorted dummy strips at both ends, and MIM capacitors fed at one corner of capm. The parts face one bus of met3 trunks, the row under it reached on met2 and the row over it on met4, and the five large filter and compensation capacitors lie over the four 8 MOhm filter strings. Rf is 60 res_xhigh_po strips of 0.35 um by 56.5 um with short li links. IN has the bottom trunk, beside VSS, and OUT the top one, beside VDD.
+
+![Charge amplifier layout](doc/csa_layout.png)
+
+`make layout` writes build/gds/csa_amp.gds, csa_feedback.gds and the picture cell csa.gds; `make extract` runs Magic's extraction through `signoff extract` and merges the parallel fingers of each device into one line with m (layout/merge.py), which keeps every capacitor and runs the channel benches four times faster; `make layout-png` redraws doc/csa_layout.png. `signoff run signoff/csa.toml` finds no DRC error in the kit's KLayout deck or in Magic's full rules, matches both cells in netgen, and holds the loop row on the drawn block alone, with the planted fault tests/faults/resistor_link_missing.patch (every resistor string one link short) caught by LVS.
+
+| Figure | csa_amp | csa_feedback | Schematic estimate |
+|---|---|---|---|
+| Area (CELL.area_um2) | 77 561 um2, 393.3 x 197.2 um | 9 618 um2, 56.5 x 170.1 um | |
+| Wiring capacitance (CELL.wiring_fF) | 2 776 fF | 79 fF | 900 fF and 15 fF of estimated wire loads |
+| Input capacitance at 1 MHz, `loop_csa` | 4.95 pF tt, 4.94 pF ss_cold, 5.00 pF ff_hot | | 4.61 pF at tt without wire loads, 4.76 to 4.81 pF with them |
+| Open-loop gain at 1 kHz, `loop_csa` | 110.6 dB tt, 110.4 dB ss_cold, 109.3 dB ff_hot | | 112.8 to 114.8 dB |
+| Loop phase margin, `loop_csa` | 59.0 deg tt, 66.0 deg ss_cold, 52.7 deg ff_hot | | 53.7 deg at ff_hot |
+
+The ENC with the charge amplifier extracted against its schematic without the estimated wire loads, each from the noise bench at the same corner:
+
+| Corner | Schematic | Extracted | Extracted over schematic |
+|---|---|---|---|
+| tt | 380.0 e- | 385.5 e- | 1.4 % |
+| ss_cold | 346.8 e- | 351.6 e- | 1.4 % |
+| ff_hot | 419.2 e- | 425.8 e- | 1.6 % |
+
+The schematic column is `signoff sim signoff/andivo.toml noise --corner tt,ss_cold,ff_hot --schematic` with the CSA's estimated wire loads removed, the extracted one `signoff run signoff/andivo.toml`. The wiring adds less than 2 % at every corner, about 0.34 pF at IN of the 15.3 pF there, so the input device's gate wiring was left as drawn, strapped on one side. In the first layout the bias resistors were drawn in more strips than the schematic gives, the CSA drew 2 % more current and the extracted ENC came out 0.7 to 1.0 % over the schematic's; that case is in the design notes.
 
 ### Noise
 
-The ENC is an estimate from `.noise` integrated from 10 Hz to 1 GHz at the shaper output, with the thermal noise of the res_xhigh_po bodies and the leakage's shot noise added by the noise bench's post script, because ngspice leaves both out. It rests on the kit's flicker-noise model of nfet_01v8 at minimum length. The noise bench prints the ENC of each group of generators, and these are its figures (`make enc-record`, doc/records/enc_attempt_3.txt):
+The ENC is an estimate from `.noise` integrated from 10 Hz to 1 GHz at the shaper output, with the thermal noise of the res_xhigh_po bodies and the leakage's shot noise added by the noise bench's post script, because ngspice leaves both out. It rests on the kit's flicker-noise model of nfet_01v8 at minimum length. The noise bench prints the ENC of each group of generators; these are its figures with the charge amplifier extracted (`signoff run signoff/andivo.toml`), where the input device is every csa_amp device whose gate is IN:
 
 | Group | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CSA input device (nfet_01v8, 3328 um x 0.15 um, 620 uA) | 324 e- | 296 e- | 360 e- |
-| CSA, other devices | 91 e- | 72 e- | 121 e- |
-| PZ network (R_d, R2) | 70 e- | 65 e- | 72 e- |
+| CSA input device (nfet_01v8, 3328 um x 0.15 um, 620 uA) | 325 e- | 297 e- | 361 e- |
+| CSA, other devices | 94 e- | 74 e- | 125 e- |
+| PZ network (R_d, R2) | 70 e- | 66 e- | 72 e- |
 | pzamp | 54 e- | 47 e- | 60 e- |
-| Sallen-Key network | 92 e- | 88 e- | 93 e- |
+| Sallen-Key network | 93 e- | 88 e- | 94 e- |
 | SK opamp | 100 e- | 93 e- | 98 e- |
 | Bias and VREF | 37 e- | 34 e- | 38 e- |
-| Rf, R_pz and leakage, added | 73 e- | 71 e- | 74 e- |
-| Total | 383 e- | 350 e- | 423 e- |
+| Rf, R_pz and leakage, added | 74 e- | 72 e- | 74 e- |
+| Total | 386 e- | 352 e- | 426 e- |
 
-At OUT the same runs give 563 e- at tt, which includes the kT/C of the 2 pF ADC load. The row is out of reach with an nfet_01v8 input device at 2.2 mW: the device alone is 360 e- at ff_hot with its 4.8 pF of AC input capacitance (`loop_csa`), and the passives add about 135 e-. The three recorded attempts (541, 449 and 423 e- at ff_hot) are in doc/records. An nfet_01v8_lvt input device, with about a quarter of the flicker density, is the route to 300 e- and below, outside this specification.
+At OUT the same runs give 566 e- at tt, which includes the kT/C of the 2 pF ADC load. The row is out of reach with an nfet_01v8 input device at 2.2 mW: the device alone is 361 e- at ff_hot with its 5.00 pF of AC input capacitance, drawn (`loop_csa`), and the passives add about 135 e-. The three recorded attempts on the schematic (541, 449 and 423 e- at ff_hot) are in doc/records; the drawn charge amplifier gives 426 e-. An nfet_01v8_lvt input device, with about a quarter of the flicker density, is the route to 300 e- and below, outside this specification.
 
 ### Supply current
 
@@ -100,17 +127,20 @@ python3 -m pip install -r requirements.txt
 make bench BENCH=pulse CORNER=tt
 ```
 
+`make bench` first draws the charge amplifier (`make layout`) and extracts it (`make extract`, which needs Magic and netgen), since the configurations simulate it extracted.
+
 Run the measurement tests and the whole sign-off with
 
 ```
 make check
 ```
 
-which runs pytest and then `signoff run` on every configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+which runs pytest, draws and extracts the charge amplifier, and then runs `signoff run` on every configuration in `signoff/`: signoff/andivo.toml for the channel and signoff/csa.toml for the drawn charge amplifier alone. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| `cells/` | one block a file: csa, pzgain, pzamp, shaper, opamp, buffer, bias and the top level andivo |
+| `cells/` | one block a file: csa_amp and csa_feedback (joined by csa), pzgain, pzamp, shaper, opamp, buffer, bias and the top level andivo |
+| `layout/` | csa.py, the gdstk script that draws the charge amplifier; merge.py, which merges the extracted fingers; plot.py, which draws the layout picture |
 | `benches/` | ngspice testbenches, one a figure group |
 | `andivo/` | measurement code that the benches' post scripts call |
 | `tools/gmid.py`, `tables/` | gm/ID tables made in ngspice, from which every device is sized |
@@ -118,7 +148,7 @@ which runs pytest and then `signoff run` on every configuration in `signoff/`. O
 | `crossings/` | the configuration of the crossings outside CI |
 | `doc/records/` | the ENC attempt records and the crossings record, each with the command that made it |
 | `tools/record.py` | runs benches with `signoff sim` and writes their figures to a record |
-| `tests/faults/` | planted circuit faults, applied by `signoff run` to a copy |
-| `doc/` | the design review table and the design notes |
+| `tests/faults/` | planted circuit and layout faults, applied by `signoff run` to a copy |
+| `doc/` | the design review table, the design notes and the layout picture |
 
 The gm/ID tables are rebuilt with `make tables`.

@@ -28,6 +28,10 @@ def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
 
 
+def via1(cell, x, y):
+    rect(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
 @dataclass
 class Module:
     """A placed part: its cell, its size, and a met2 pad at its top edge for each terminal"""
@@ -63,10 +67,6 @@ def _mos_cuts(cell, layer, x0, y0, x1, y1, size, space):
     return left, bottom, left + nx * step - space, bottom + ny * step - space
 
 
-def _mos_via(cell, x, y):
-    rect(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-
-
 def _mos_gate_bar(cell, centres, l, stub, edge, sign, gap):
     """Poly, li and met1 strap across the gate ends on one side of the diffusion"""
     def span(near, far):
@@ -84,7 +84,7 @@ def _mos_gate_bar(cell, centres, l, stub, edge, sign, gap):
     rect(cell, "npc", first - 0.185, low, last + 0.185, high)
     low, high = span(-0.03, 0.26)
     rect(cell, "met1", stub - 0.16, low, last + 0.145, high)
-    _mos_via(cell, stub, (low + high) / 2)
+    via1(cell, stub, (low + high) / 2)
     return (low + high) / 2
 
 
@@ -151,7 +151,7 @@ def mos(name, kind, w, l, rows, gate_both_sides=False):
     def connect(channel, net, x, y_end, past=0.0):
         yt = track_y[channel][net]
         taps.setdefault((channel, net), []).append(x)
-        _mos_via(cell, x, yt)
+        via1(cell, x, yt)
         direction = 1 if y_end > yt else -1
         rect(cell, "met2", x - 0.13, yt - direction * 0.16, x + 0.13, y_end + direction * past)
 
@@ -214,7 +214,7 @@ def mos(name, kind, w, l, rows, gate_both_sides=False):
         x0 = min(xs + [trunk_x[net]]) - 0.16
         x1 = max(xs + [trunk_x[net]]) + 0.16
         rect(cell, "met1", x0, yt - MOS_TRACK / 2, x1, yt + MOS_TRACK / 2)
-        _mos_via(cell, trunk_x[net], yt)
+        via1(cell, trunk_x[net], yt)
         lowest[net] = min(lowest.get(net, yt), yt)
     pins = {}
     for net, x in trunk_x.items():
@@ -254,7 +254,7 @@ def mos(name, kind, w, l, rows, gate_both_sides=False):
         rect(cell, tap_implant, x0, y - middle - 0.125, x1, y + middle + 0.125)
         _mos_cuts(cell, "licon", x0 + MOS_RING + 0.17, y - 0.085, x1 - MOS_RING - 0.17, y + 0.085, 0.17, 0.17)
 
-    _mos_via(cell, ring_pad_x, height - edge - middle)
+    via1(cell, ring_pad_x, height - edge - middle)
     rect(cell, "met2", ring_pad_x - PAD / 2, height - PAD, ring_pad_x + PAD / 2, height)
     pins["B"] = [ring_pad_x]
     if pmos:
@@ -292,10 +292,6 @@ def _mcons(cell, x0, y0, x1, y1):
         for y in ys:
             rect(cell, "mcon", x, y, x + 0.17, y + 0.17)
     return xs[0] - 0.06, ys[0] - 0.06, xs[-1] + 0.23, ys[-1] + 0.23
-
-
-def _via1(cell, x, y):
-    rect(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
 def _pad(cell, x, height):
@@ -384,7 +380,7 @@ def _riser(cell, box, x, height):
     if abs(x - (x0 + x1) / 2) > 1e-6:
         rect(cell, "met1", min(x0, x - 0.16), y1 - 0.32, max(x1, x + 0.16), y1)
     rect(cell, "met1", x - 0.16, y1 - 0.32, x + 0.16, height - 0.065)
-    _via1(cell, x, height - 0.25)
+    via1(cell, x, height - 0.25)
     _pad(cell, x, height)
 
 
@@ -393,7 +389,7 @@ def _drop(cell, box, x, height):
     x0, y0, x1, y1 = box
     centre = snap((x0 + x1) / 2)
     middle = snap((y0 + y1) / 2)
-    _via1(cell, centre, middle)
+    via1(cell, centre, middle)
     rect(cell, "met2", min(centre, x) - 0.16, middle - 0.16, max(centre, x) + 0.16, middle + 0.16)
     rect(cell, "met2", x - 0.16, middle - 0.16, x + 0.16, height)
     _pad(cell, x, height)
@@ -403,7 +399,7 @@ def _ring_pin(cell, x, height):
     y = height - RING_INSET
     rect(cell, "mcon", x - 0.085, y, x + 0.085, y + TAP_WIDTH)
     rect(cell, "met1", x - 0.16, height - 0.41, x + 0.16, height - 0.065)
-    _via1(cell, x, height - 0.25)
+    via1(cell, x, height - 0.25)
     _pad(cell, x, height)
 
 

@@ -376,14 +376,14 @@ Shape error at the low-supply crossings
 ---------------------------------------
 
 At 1.71 V with low passives the channel's pulse departs from the fitted
-CR-Sallen-Key response by 3.84 % (ss, -40 C) and 3.98 % (ff, 85 C), over the
-3 % of the function row (``make crossings``, ``doc/records/crossings.txt``).
-At 1.89 V with the same passives it is 2.49 % (ss) and 2.73 % (ff). The low
-passives cut 1/a to 111 to 122 ns while the stage delays stay near 50 ns, and
-at 1.71 V the CSA output rises more slowly (235 against 270 mV 20 ns after
-the charge at ff, 85 C), which adds about 10 ns more. The case is not mended
-yet and stands in the pending list.
-yet and stands in the pending list.
+CR-Sallen-Key response by 3.68 % (ss, -40 C) and 3.79 % (ff, 85 C) with the
+charge amplifier extracted (3.84 % and 3.98 % on the schematic), over the 3 %
+of the function row (``make crossings``, ``doc/records/crossings.txt``). At
+1.89 V with the same passives it is 2.36 % (ss) and 2.57 % (ff, the ff_hot
+corner). The low passives cut 1/a to 112 to 122 ns while the stage delays stay
+near 50 ns, and at 1.71 V the CSA output rises more slowly (235 against 270 mV
+20 ns after the charge at ff, 85 C, on the schematic), which adds about 10 ns
+more. The case is not mended yet and stands in the pending list.
 
 The charge amplifier could not be opened inside one extracted cell
 -------------------------------------------------------------------

@@ -175,7 +175,7 @@ channel, and *minor* where it hides a fault or costs margin.
      - A class-AB pzamp output stage.
      - ``linearity`` prints the pzamp driver's least current as a share of
        its standing current (6.9 % or more for 160 fC at the CI corners and
-       2.7 % at the cold 1.71 V crossing, so the class-AB sink never runs
+       2.8 % at the cold 1.71 V crossing, so the class-AB sink never runs
        out), the sink's peak current and the input's departure. The sink's
        available current is not printed by a bench (pending).
    * - DR18

@@ -100,7 +100,7 @@ The supply bench measures each block on its own supply in a copy of the channel 
 
 ### Crossings outside CI
 
-`make crossings` runs the loop, bias, pulse, linearity, wake-up and supply benches at four crossings of the specification's ranges (ss at -40 C and 1.71 V with low passives, ff at 85 C and 1.71 V with low passives, ff at 85 C with high passives, ss at -40 C and 1.89 V with low passives) and writes every figure to doc/records/crossings.txt. The shape error misses its 3 % at both 1.71 V crossings with low passives (3.84 % and 3.98 %), and that case is on the pending list.
+`make crossings` runs the loop, bias, pulse, linearity, wake-up and supply benches at four crossings of the specification's ranges (ss at -40 C and 1.71 V with low passives, ff at 85 C and 1.71 V with low passives, ff at 85 C with high passives, ss at -40 C and 1.89 V with low passives) and writes every figure to doc/records/crossings.txt. With the charge amplifier extracted, the shape error misses its 3 % at both 1.71 V crossings with low passives (3.68 % and 3.79 %), and that case is on the pending list.
 
 ### Operating points
 

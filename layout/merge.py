@@ -5,8 +5,8 @@ from pathlib import Path
 
 
 def merge(text):
-    """Join MOS fingers that share model, size, junctions and nodes (drain and source either way) into one
-    instance with m, keeping every other line as Magic wrote it."""
+    """Join MOS fingers that share model, size and nodes, each junction with its own node (drain and source
+    either way), into one instance with m, keeping every other line as Magic wrote it."""
     out = []
     groups = None
     for line in text.splitlines():
@@ -28,8 +28,10 @@ def merge(text):
         if any(word.lower().startswith(("m=", "mult=")) for word in words):
             raise ValueError(f"{words[0]} already carries a multiplier")
         drain, gate, source, body, model = words[1:6]
-        size = " ".join(sorted(words[6:]))
-        key = (frozenset((drain, source)), gate, body, model, size)
+        values = dict(word.lower().split("=", 1) for word in words[6:])
+        ends = sorted([(drain, values.pop("ad", ""), values.pop("pd", "")),
+                       (source, values.pop("as", ""), values.pop("ps", ""))])
+        key = (tuple(ends), gate, body, model, tuple(sorted(values.items())))
         first, count = groups.get(key, (line, 0))
         groups[key] = (first, count + 1)
     return "\n".join(out) + "\n"

@@ -37,11 +37,13 @@ set pzamp = ( @m.xdut.xpz.xamp.xmd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpz.xamp
 set skamp = ( @m.xdut.xsk.xamp.xp10.msky130_fd_pr__pfet_01v8[id] @m.xdut.xsk.xamp.xn9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsk.xamp.xp4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xsk.xamp.xp6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xsk.xamp.xn8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsk.xamp.xp10.msky130_fd_pr__pfet_01v8[gm] v(xdut.xsk.xamp.x1) v(xdut.xsk.xamp.pg) )
 
 * run every pulse from the settled operating point so that no charge piles up on the CSA
-* reset drops saved device parameters, so the save list follows every reset
+* reset drops saved device parameters and the optran and reltol settings, so all three follow every reset
 foreach charge 20 40 80 120 160
   alterparam qimp_fc=$charge
   alterparam qtri_fc=0
   reset
+  optran 0 0 0 100n 200u 0
+  option reltol=1e-5
   save $nodes $pzamp $skamp
   tran 0.5n 3.2u 0 2n
   set name = lin_impulse_{$charge}.txt
@@ -49,6 +51,8 @@ foreach charge 20 40 80 120 160
   alterparam qimp_fc=0
   alterparam qtri_fc=$charge
   reset
+  optran 0 0 0 100n 200u 0
+  option reltol=1e-5
   save $nodes $pzamp $skamp
   tran 0.5n 3.2u 0 2n
   set name = lin_triangle_{$charge}.txt

@@ -479,3 +479,18 @@ reads 7.8 us. A larger IBN decoupling capacitor (2 pF for 1 pF) was tried
 and did not help (1.9 % at the edge), so it was not kept. The edge still moves
 all four bias currents by 1.0 to 1.6 % at ss_cold, against 0.54 % on the
 schematic, and that case is on the pending list.
+
+reset dropped the linearity deck's transient operating point
+------------------------------------------------------------
+
+The linearity deck runs every pulse from its own operating point, with
+``alterparam`` and ``reset`` before each ``tran``. ``reset`` also drops the
+``optran`` and ``reltol`` settings given once at the top, so each of its ten
+operating points came from source stepping, the method that DR21 set aside;
+the pulse and noise decks, with no reset, did use the transient. On the
+schematic the baselines drifted by less than the post script's 0.2 mV/us, but
+with the CSA extracted OUT drifted by -0.21 mV/us at ff_hot on a clean-clone CI
+run and the post script refused the run (CSA_OUT rose by 0.17 to 0.29 mV/us at
+every corner). The deck now gives ``optran`` and ``reltol`` again after every
+``reset``; its run log shows ten transient operating points, and OUT drifts by
+2e-6 mV/us at ff_hot. Each linearity run takes about 3.5 minutes longer.

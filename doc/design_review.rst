@@ -6,7 +6,7 @@ worked concrete cases through it by hand and by linear models, without circuit
 simulation. Findings DR1 to DR19 were fixed in the plan before the circuits
 were drawn. DR20 to DR25 came from a review of the first cut and of the revised
 noise plan, each checked by a one-device ngspice run or by the first cut's own
-figures, and were fixed in the circuits and benches. DR26 to DR31 came from
+figures, and were fixed in the circuits and benches. DR26 to DR32 came from
 drawing the charge amplifier, each found in the runs of its extracted netlist,
 and were fixed in the layout, the schematic or the configurations. The last
 column names the bench or test that covers it and what that bench gave in
@@ -300,3 +300,11 @@ channel, and *minor* where it hides a fault or costs margin.
        extract``).
      - The merged and unmerged netlists give the same loop margin (52.364 and
        52.365 deg at ff_hot); ``tests/test_merge.py``.
+   * - DR32
+     - ``reset`` before each linearity pulse dropped the deck's ``optran``
+       setting, so every linearity operating point came from source stepping,
+       and with the CSA extracted OUT drifted by -0.21 mV/us at ff_hot.
+     - serious
+     - The deck gives ``optran`` and ``reltol`` again after every ``reset``.
+     - The linearity run log shows ten transient operating points; the post
+       script's drift check (0.2 mV/us) holds, 2e-6 mV/us at ff_hot.

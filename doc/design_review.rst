@@ -70,7 +70,7 @@ channel, and *minor* where it hides a fault or costs margin.
      - 0.35 um Rf units, and the C_d unit count set from the fitted CSA decay.
      - The CSA decay fit (7.10 us at tt, 56 units at every corner) is noted
        in ``cells/csa_feedback.spice``; ``pulse`` gives ``tail_pct`` of
-       0.137 % or less at every corner and 0.255 % or less over 20 mismatch
+       0.137 % or less at every corner and 0.194 % or less over 20 mismatch
        samples at each corner.
    * - DR6
      - In power-down the pzamp output device's gate floated, and it fed 2 to
@@ -216,7 +216,7 @@ channel, and *minor* where it hides a fault or costs margin.
        baseline that drifts by more than 0.2 mV/us. The level checks are
        unchanged.
      - ``tail_mismatch`` at every corner in ``signoff run``: 20 samples a
-       corner, worst 0.255 % at ss_cold.
+       corner, worst 0.194 % at ss_cold.
    * - DR22
      - The SK opamp cannot have 5 nV/rtHz and its slew in 90 uA.
      - serious

@@ -24,8 +24,8 @@ The table gives every row of the specification as the channel meets it now. The 
 | Conversion gain at OUT | 2.125 to 2.875 mV/fC | 2.144 to 2.803 mV/fC | ss_cold, ff_hot | CSA extracted |
 | Integral nonlinearity, 0 to 160 fC | at most 1 % | 0.33 % | ff_hot | CSA extracted |
 | Residual tail 2 us after the peak | at most 0.5 % | 0.137 % | ss_cold | CSA extracted |
-| Residual tail under mismatch, 20 samples at each corner | at most 0.5 % | 0.255 % | ss_cold | CSA extracted |
-| Wake-up to OUT within 2 mV | at most 50 us | 25.5 us | ss_cold | CSA extracted |
+| Residual tail under mismatch, 20 samples at each corner | at most 0.5 % | 0.194 % | ss_cold | CSA extracted |
+| Wake-up to OUT within 2 mV | at most 50 us | 25.4 us | ss_cold | CSA extracted |
 | Active power | at most 2.2 mW | 2.079 mW | tt | CSA extracted |
 | Power-down current | at most 2 uA | 0.21 uA | ff_hot | CSA extracted |
 | Shaping time constant 1/a, fitted at OUT | 142.5 to 157.5 ns | 154.6 ns | tt | CSA extracted |
@@ -39,7 +39,7 @@ The table gives every row of the specification as the channel meets it now. The 
 | ENC, stretch | at most 200 e- | 426 e- | ff_hot | CSA extracted |
 | Peaking time, stretch | 212 to 259.2 ns | 237 to 340 ns | ff_hot, ss_cold | CSA extracted |
 
-Every value is the worst over the CI corners (tt at 1.8 V and 27 C, ss_cold at 1.71 V and -40 C, ff_hot at 1.89 V and 85 C) from `signoff run signoff/andivo.toml` and `signoff run signoff/csa.toml` on 2026-12-22. The gain keeps 0.90 % of margin to its lower limit at ss_cold (1.3 % on the schematic) and 2.5 % to its upper limit at ff_hot. The pulse peaks 285 ns after the charge at tt, 340 ns at ss_cold and 237 ns at ff_hot, against the ideal 235.6 ns, because the stages add about 50 ns of delay.
+Every value is the worst over the CI corners (tt at 1.8 V and 27 C, ss_cold at 1.71 V and -40 C, ff_hot at 1.89 V and 85 C) from `signoff run signoff/andivo.toml` and `signoff run signoff/csa.toml` in a clean-clone run of `.ci/run` on 2026-12-23. The gain keeps 0.90 % of margin to its lower limit at ss_cold (1.3 % on the schematic) and 2.5 % to its upper limit at ff_hot. The pulse peaks 285 ns after the charge at tt, 340 ns at ss_cold and 237 ns at ff_hot, against the ideal 235.6 ns, because the stages add about 50 ns of delay.
 
 ### Charge amplifier layout
 

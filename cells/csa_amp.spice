@@ -40,10 +40,11 @@ XM4 gmir vbp fold VDD sky130_fd_pr__pfet_01v8 w=14.25 l=0.15 ad=4.13 as=4.13 pd=
 
 * Folded branch mirror
 * 40 uA, low-threshold devices for headroom and flicker noise, 0.25 V across 6.25 kOhm
+* two fingers each, drawn in the order XMm1 XMm2 XMm2 XMm1 about a common centre
 Xrm1 msrc1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.89
-XMm1 gmir gmir msrc1 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMm1 gmir gmir msrc1 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2
 Xrm2 msrc2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.89
-XMm2 v1 gmir msrc2 VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMm2 v1 gmir msrc2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2
 
 * First stage load
 * 4 units, 40 uA, 0.3 V of degeneration

@@ -410,8 +410,8 @@ vcn follows OUT by 5.3 fF over 12 pF, the cascode's source (the input drain)
 follows vcn, and the input device's output conductance turns that into
 current, a feedback path at about 1e-5 of OUT. OUT's trunk now lies at the
 top of the bus beside VDD, and vcn's next to d1 and fold, the cascode's own
-nodes. The extracted open-loop gain is 111.4 dB at tt, 111.4 dB at ss_cold and
-109.9 dB at ff_hot (``signoff run signoff/csa.toml``).
+nodes. The extracted open-loop gain is 111.5 dB at tt, 111.1 dB at ss_cold and
+110.3 dB at ff_hot (``signoff run signoff/csa.toml``).
 
 A full met4 top plate reads as 4 % more MIM capacitance
 -------------------------------------------------------

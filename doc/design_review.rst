@@ -35,7 +35,7 @@ channel, and *minor* where it hides a fault or costs margin.
        80 dB of open-loop gain and at most 100 Ohm closed-loop output resistance
        at 1 MHz, both with the PZ network attached.
      - ``loop_csa`` prints ``rout_1mhz_ohm`` (63 to 88 Ohm) and
-       ``open_loop_gain_db`` (109.3 to 110.6 dB); ``pulse`` gives ``tau_ns``
+       ``open_loop_gain_db`` (110.3 to 111.5 dB); ``pulse`` gives ``tau_ns``
        154.6 ns at tt and the gain inside its window at every corner. The
        gain's sensitivity to a 20 % bias change was not run.
    * - DR2
@@ -61,7 +61,7 @@ channel, and *minor* where it hides a fault or costs margin.
      - serious
      - The typical gain, deficit included, is centred at 2.46 mV/fC.
      - ``pulse`` prints ``gain_margin_low_pct`` and ``gain_margin_high_pct``:
-       0.90 % at ss_cold, under the 1.5 % this finding asked for (1.3 % on
+       0.91 % at ss_cold, under the 1.5 % this finding asked for (1.3 % on
        the schematic), and 2.5 % at ff_hot.
    * - DR5
      - Rf's body capacitance makes the CSA decay about 5 % faster than Rf Cf,
@@ -70,7 +70,7 @@ channel, and *minor* where it hides a fault or costs margin.
      - 0.35 um Rf units, and the C_d unit count set from the fitted CSA decay.
      - The CSA decay fit (7.10 us at tt, 56 units at every corner) is noted
        in ``cells/csa_feedback.spice``; ``pulse`` gives ``tail_pct`` of
-       0.137 % or less at every corner and 0.194 % or less over 20 mismatch
+       0.137 % or less at every corner and 0.210 % or less over 20 mismatch
        samples at each corner.
    * - DR6
      - In power-down the pzamp output device's gate floated, and it fed 2 to
@@ -120,8 +120,8 @@ channel, and *minor* where it hides a fault or costs margin.
      - The CSA loop was not checked with RST closed.
      - minor
      - ``loop_csa`` measures both states and prints the worse.
-     - ``loop_csa``: 71 deg with RST open and 59 deg with RST closed at tt,
-       52.7 deg at ff_hot (RST closed, the worse).
+     - ``loop_csa``: 70 deg with RST open and 58 deg with RST closed at tt,
+       52.0 deg at ff_hot (RST closed, the worse).
    * - DR12
      - The folded cascode inverts and the class-A stage inverts again, so the
        CSA feedback is positive and the channel latches at VSS on wake-up.
@@ -165,7 +165,7 @@ channel, and *minor* where it hides a fault or costs margin.
      - serious
      - A res_high_po resistor of 100 to 200 kOhm in series with the switch, and
        RST held for at least 5 R C_tot.
-     - ``loop_csa`` with RST closed (52.7 deg or more); ``wakeup`` prints IN's
+     - ``loop_csa`` with RST closed (52.0 deg or more); ``wakeup`` prints IN's
        error when RST falls (0.19 mV or less) and the hold (10.0 to 14.6 us,
        against 5 R C_tot of 10.7 us at tt with 140 kOhm and 15.3 pF).
    * - DR17
@@ -188,7 +188,7 @@ channel, and *minor* where it hides a fault or costs margin.
        and its spread uses up the gain window.
      - minor
      - At least 80 dB of CSA open-loop gain with the PZ network attached.
-     - ``loop_csa`` prints ``open_loop_gain_db`` (109.3 to 110.6 dB);
+     - ``loop_csa`` prints ``open_loop_gain_db`` (110.3 to 111.5 dB);
        ``pulse`` prints the gain margins.
    * - DR20
      - The revised plan took the input capacitance from the operating point's
@@ -216,7 +216,7 @@ channel, and *minor* where it hides a fault or costs margin.
        baseline that drifts by more than 0.2 mV/us. The level checks are
        unchanged.
      - ``tail_mismatch`` at every corner in ``signoff run``: 20 samples a
-       corner, worst 0.194 % at ss_cold.
+       corner, worst 0.210 % at ss_cold.
    * - DR22
      - The SK opamp cannot have 5 nV/rtHz and its slew in 90 uA.
      - serious
@@ -254,7 +254,7 @@ channel, and *minor* where it hides a fault or costs margin.
      - The CSA is drawn as two abutting cells, csa_amp and csa_feedback,
        each with its own DRC, LVS and extraction; cells/csa.spice joins them.
      - ``signoff run signoff/csa.toml``: loop margin on the drawn block alone
-       52.7 deg at ff_hot (59.0 at tt, 66.0 at ss_cold).
+       52.0 deg at ff_hot (58.4 at tt, 65.4 at ss_cold).
    * - DR27
      - OUT's trunk ran two tracks from vcn, the input cascode's filtered gate.
        5.3 fF from OUT to vcn moved the input drain and cut the open-loop gain
@@ -262,7 +262,7 @@ channel, and *minor* where it hides a fault or costs margin.
      - minor
      - OUT's trunk lies at the top of the bus beside VDD, vcn's beside d1 and
        fold.
-     - ``loop_csa`` prints ``open_loop_gain_db``: 109.3 to 110.6 dB extracted.
+     - ``loop_csa`` prints ``open_loop_gain_db``: 110.3 to 111.5 dB extracted.
    * - DR28
      - A met4 top plate over the whole capm reads in Magic's extraction as
        about 4 % more MIM capacitance (12.9 fF on Cf), which is not in the

@@ -21,17 +21,17 @@ The table gives every row of the specification as the channel meets it now. The 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
 | ENC at 10 pF, shaper output | at most 300 e- | 426 e-, out of reach (recorded) | ff_hot | CSA extracted |
-| Conversion gain at OUT | 2.125 to 2.875 mV/fC | 2.144 to 2.803 mV/fC | ss_cold, ff_hot | CSA extracted |
+| Conversion gain at OUT | 2.125 to 2.875 mV/fC | 2.144 to 2.804 mV/fC | ss_cold, ff_hot | CSA extracted |
 | Integral nonlinearity, 0 to 160 fC | at most 1 % | 0.33 % | ff_hot | CSA extracted |
 | Residual tail 2 us after the peak | at most 0.5 % | 0.137 % | ss_cold | CSA extracted |
-| Residual tail under mismatch, 20 samples at each corner | at most 0.5 % | 0.194 % | ss_cold | CSA extracted |
+| Residual tail under mismatch, 20 samples at each corner | at most 0.5 % | 0.210 % | ss_cold | CSA extracted |
 | Wake-up to OUT within 2 mV | at most 50 us | 25.4 us | ss_cold | CSA extracted |
 | Active power | at most 2.2 mW | 2.079 mW | tt | CSA extracted |
 | Power-down current | at most 2 uA | 0.21 uA | ff_hot | CSA extracted |
 | Shaping time constant 1/a, fitted at OUT | 142.5 to 157.5 ns | 154.6 ns | tt | CSA extracted |
 | Pulse shape error | at most 3 % | 2.57 % | ff_hot | CSA extracted |
-| CSA loop phase margin, RST open and closed | at least 45 deg | 52.7 deg | ff_hot | CSA extracted |
-| CSA loop phase margin, drawn block alone (`signoff/csa.toml`) | at least 45 deg | 52.7 deg | ff_hot | extracted layout |
+| CSA loop phase margin, RST open and closed | at least 45 deg | 52.0 deg | ff_hot | CSA extracted |
+| CSA loop phase margin, drawn block alone (`signoff/csa.toml`) | at least 45 deg | 52.0 deg | ff_hot | extracted layout |
 | PZ stage loop phase margin | at least 45 deg | 54.2 deg | ff_hot | schematic |
 | SK opamp loop phase margin | at least 45 deg | 89.5 deg | ff_hot | schematic |
 | Bias start-up | at most 10 us | 7.8 us | ss_cold | CSA extracted |
@@ -39,11 +39,11 @@ The table gives every row of the specification as the channel meets it now. The 
 | ENC, stretch | at most 200 e- | 426 e- | ff_hot | CSA extracted |
 | Peaking time, stretch | 212 to 259.2 ns | 237 to 340 ns | ff_hot, ss_cold | CSA extracted |
 
-Every value is the worst over the CI corners (tt at 1.8 V and 27 C, ss_cold at 1.71 V and -40 C, ff_hot at 1.89 V and 85 C) from `signoff run signoff/andivo.toml` and `signoff run signoff/csa.toml` in a clean-clone run of `.ci/run` on 2026-12-23. The gain keeps 0.90 % of margin to its lower limit at ss_cold (1.3 % on the schematic) and 2.5 % to its upper limit at ff_hot. The pulse peaks 285 ns after the charge at tt, 340 ns at ss_cold and 237 ns at ff_hot, against the ideal 235.6 ns, because the stages add about 50 ns of delay.
+Every value is the worst over the CI corners (tt at 1.8 V and 27 C, ss_cold at 1.71 V and -40 C, ff_hot at 1.89 V and 85 C) from `signoff run signoff/andivo.toml` and `signoff run signoff/csa.toml` in a clean-clone run of `.ci/run` on 2026-12-23. The gain keeps 0.91 % of margin to its lower limit at ss_cold (1.3 % on the schematic) and 2.5 % to its upper limit at ff_hot. The pulse peaks 285 ns after the charge at tt, 340 ns at ss_cold and 237 ns at ff_hot, against the ideal 235.6 ns, because the stages add about 50 ns of delay.
 
 ### Charge amplifier layout
 
-layout/csa.py draws the charge amplifier in gdstk as two cells that abut: csa_amp (the amplifier, its bias replicas and gate filters) and csa_feedback (Cf, Rf, the reset switch with its 140 kOhm series resistor, and the input clamp). It is two cells so that the loop bench can open the loop between them on the extracted netlists. Every device comes from the script's own functions: MOS finger arrays with dummy poly lines at both ends of each island and a substrate or N-well ring, poly resistor strings of identical strips linked at alternate ends with shorted dummy strips at both ends, and MIM capacitors fed at one corner of capm. The parts face one bus of met3 trunks, the row under it reached on met2 and the row over it on met4, and the five large filter and compensation capacitors lie over the four 8 MOhm filter strings. Rf is 60 res_xhigh_po strips of 0.35 um by 56.5 um with short li links. IN has the bottom trunk, beside VSS, and OUT the top one, beside VDD.
+layout/csa.py draws the charge amplifier in gdstk as two cells that abut: csa_amp (the amplifier, its bias replicas and gate filters) and csa_feedback (Cf, Rf, the reset switch with its 140 kOhm series resistor, and the input clamp). It is two cells so that the loop bench can open the loop between them on the extracted netlists. Every device comes from the script's own functions: MOS finger arrays with dummy poly lines at both ends of each island and a substrate or N-well ring (the folded-branch mirror in the order A B B A, the first-stage load's fingers in the middle of the fold sources, the output sink around its bias diodes), poly resistor strings of identical strips linked at alternate ends with shorted dummy strips at both ends, and MIM capacitors fed at one corner of capm. The parts face one bus of met3 trunks, the row under it reached on met2 and the row over it on met4, and the five large filter and compensation capacitors lie over the four 8 MOhm filter strings. Rf is 60 res_xhigh_po strips of 0.35 um by 56.5 um with short li links. IN has the bottom trunk, beside VSS, and OUT the top one, beside VDD.
 
 ![Charge amplifier layout](doc/csa_layout.png)
 
@@ -51,11 +51,11 @@ layout/csa.py draws the charge amplifier in gdstk as two cells that abut: csa_am
 
 | Figure | csa_amp | csa_feedback | Schematic estimate |
 |---|---|---|---|
-| Area (CELL.area_um2) | 77 561 um2, 393.3 x 197.2 um | 9 618 um2, 56.5 x 170.1 um | |
-| Wiring capacitance (CELL.wiring_fF) | 2 776 fF | 79 fF | 900 fF and 15 fF of estimated wire loads |
+| Area (CELL.area_um2) | 78 216 um2, 396.6 x 197.2 um | 9 618 um2, 56.5 x 170.1 um | |
+| Wiring capacitance (CELL.wiring_fF) | 2 889 fF | 79 fF | 900 fF and 15 fF of estimated wire loads |
 | Input capacitance at 1 MHz, `loop_csa` | 4.95 pF tt, 4.94 pF ss_cold, 5.00 pF ff_hot | | 4.61 pF at tt without wire loads, 4.76 to 4.81 pF with them |
-| Open-loop gain at 1 kHz, `loop_csa` | 110.6 dB tt, 110.4 dB ss_cold, 109.3 dB ff_hot | | 112.8 to 114.8 dB |
-| Loop phase margin, `loop_csa` | 59.0 deg tt, 66.0 deg ss_cold, 52.7 deg ff_hot | | 53.7 deg at ff_hot |
+| Open-loop gain at 1 kHz, `loop_csa` | 111.5 dB tt, 111.1 dB ss_cold, 110.3 dB ff_hot | | 112.8 to 114.8 dB |
+| Loop phase margin, `loop_csa` | 58.4 deg tt, 65.4 deg ss_cold, 52.0 deg ff_hot | | 53.7 deg at ff_hot |
 
 The ENC with the charge amplifier extracted against its schematic without the estimated wire loads, each from the noise bench at the same corner:
 

@@ -32,6 +32,10 @@ def via1(cell, x, y):
     rect(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
+def pad(cell, x, height):
+    rect(cell, "met2", x - PAD / 2, height - PAD, x + PAD / 2, height)
+
+
 @dataclass
 class Module:
     """A placed part: its cell, its size, and a met2 pad at its top edge for each terminal"""
@@ -219,7 +223,7 @@ def mos(name, kind, w, l, rows, gate_both_sides=False):
     pins = {}
     for net, x in trunk_x.items():
         rect(cell, "met2", x - 0.15, lowest[net] - 0.16, x + 0.15, height - PAD)
-        rect(cell, "met2", x - PAD / 2, height - PAD, x + PAD / 2, height)
+        pad(cell, x, height)
         pins[net] = [x]
 
     # guard ring
@@ -255,7 +259,7 @@ def mos(name, kind, w, l, rows, gate_both_sides=False):
         _mos_cuts(cell, "licon", x0 + MOS_RING + 0.17, y - 0.085, x1 - MOS_RING - 0.17, y + 0.085, 0.17, 0.17)
 
     via1(cell, ring_pad_x, height - edge - middle)
-    rect(cell, "met2", ring_pad_x - PAD / 2, height - PAD, ring_pad_x + PAD / 2, height)
+    pad(cell, ring_pad_x, height)
     pins["B"] = [ring_pad_x]
     if pmos:
         rect(cell, "nwell", 0, 0, width, height)
@@ -292,10 +296,6 @@ def _mcons(cell, x0, y0, x1, y1):
         for y in ys:
             rect(cell, "mcon", x, y, x + 0.17, y + 0.17)
     return xs[0] - 0.06, ys[0] - 0.06, xs[-1] + 0.23, ys[-1] + 0.23
-
-
-def _pad(cell, x, height):
-    rect(cell, "met2", x - PAD / 2, height - PAD, x + PAD / 2, height)
 
 
 def _tap_ring(cell, width, height):
@@ -381,7 +381,7 @@ def _riser(cell, box, x, height):
         rect(cell, "met1", min(x0, x - 0.16), y1 - 0.32, max(x1, x + 0.16), y1)
     rect(cell, "met1", x - 0.16, y1 - 0.32, x + 0.16, height - 0.065)
     via1(cell, x, height - 0.25)
-    _pad(cell, x, height)
+    pad(cell, x, height)
 
 
 def _drop(cell, box, x, height):
@@ -392,7 +392,7 @@ def _drop(cell, box, x, height):
     via1(cell, centre, middle)
     rect(cell, "met2", min(centre, x) - 0.16, middle - 0.16, max(centre, x) + 0.16, middle + 0.16)
     rect(cell, "met2", x - 0.16, middle - 0.16, x + 0.16, height)
-    _pad(cell, x, height)
+    pad(cell, x, height)
 
 
 def _ring_pin(cell, x, height):
@@ -400,7 +400,7 @@ def _ring_pin(cell, x, height):
     rect(cell, "mcon", x - 0.085, y, x + 0.085, y + TAP_WIDTH)
     rect(cell, "met1", x - 0.16, height - 0.41, x + 0.16, height - 0.065)
     via1(cell, x, height - 0.25)
-    _pad(cell, x, height)
+    pad(cell, x, height)
 
 
 def _field(name, kind, w, strings, dummies):
@@ -530,49 +530,6 @@ def via_stack(cell, x, y, bottom, top):
         rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def widen(low, high, size):
-    """[low, high] grown about its centre to at least size, outward onto the grid"""
-    if high - low >= size - 1e-9:
-        return low, high
-    centre = (low + high) / 2
-    steps_low = round((centre - size / 2) / GRID, 6) // 1
-    steps_high = -(round(-(centre + size / 2) / GRID, 6) // 1)
-    return round(steps_low * GRID, 3), round(steps_high * GRID, 3)
-
-
-def cut_row(low, high, size, space, inset):
-    """Centres of the most cuts that fit in [low + inset, high - inset]"""
-    # The spare 0.01 um absorbs the rounding of centres onto the grid.
-    span = high - low - 2 * inset - 0.01
-    count = max(1, int((span - size) / (size + space) + 1e-6) + 1)
-    start = (low + high) / 2 - (count - 1) * (size + space) / 2
-    return [snap(start + k * (size + space)) for k in range(count)]
-
-
-def via_array(cell, x0, y0, x1, y1, bottom, top):
-    # Arrays keep the larger enclosure on every side, which also serves the one-direction rules.
-    layers = stack_layers(bottom, top)
-    extents = []
-    for index, metal in enumerate(layers):
-        min_width, area = METAL_RULE[metal]
-        width, height = max(x1 - x0, min_width), max(y1 - y0, min_width)
-        for size, (all_sides, one_way) in cut_enclosures(layers, index):
-            width = max(width, ceil_even(size + 2 * one_way))
-            height = max(height, ceil_even(size + 2 * one_way))
-        width, height = fit_area(width, height, area)
-        extents.append((*widen(x0, x1, width), *widen(y0, y1, height)))
-        rect(cell, metal, extents[-1][0], extents[-1][2], extents[-1][1], extents[-1][3])
-    for index, metal in enumerate(layers[:-1]):
-        name, size, space, below, above = CUT[metal]
-        inset = max(below[1], above[1])
-        lower, upper = extents[index], extents[index + 1]
-        left, right = max(lower[0], upper[0]), min(lower[1], upper[1])
-        bottom_edge, top_edge = max(lower[2], upper[2]), min(lower[3], upper[3])
-        for x in cut_row(left, right, size, space, inset):
-            for y in cut_row(bottom_edge, top_edge, size, space, inset):
-                rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
 # MIM capacitor
 MIM_EDGE = 1.4
 MIM_TOP = 1.9
@@ -617,7 +574,7 @@ def mim(name, w, l):
 
     # Pins
     for x in (top_x, bottom_x):
-        rect(cell, "met2", x - PAD / 2, height - PAD, x + PAD / 2, height)
+        pad(cell, x, height)
     return Module(cell, width, height, {"T": [top_x], "BOT": [bottom_x]})
 
 
@@ -631,6 +588,7 @@ GAP = 2.0
 SUPPLIES = ("VDD", "VSS")
 
 
+# Single cuts inside the straps and trunks: via_stack's own landing pads would widen a strap past its spacing.
 def cut(cell, via, x, y, size=0.2):
     rect(cell, via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 

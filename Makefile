@@ -6,7 +6,7 @@ BENCH ?= pulse
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables cases bench test layout extract layout-png signoff check clean enc-record crossings
+.PHONY: all tables cases bench test model layout extract layout-png signoff check clean enc-record crossings
 
 all: check
 
@@ -16,7 +16,7 @@ tables:
 cases:
 	PYTHONPATH=. $(PYTHON) tests/cases/make_cases.py
 
-bench: extract
+bench: model extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ENC attempt record: make enc-record ATTEMPT=N STATE="what changed"
@@ -29,6 +29,13 @@ enc-record:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Verilog-A model, compiled by OpenVAF into build/models
+model: build/models/andivo.osdi
+
+build/models/andivo.osdi: models/andivo.va
+	mkdir -p build/models
+	openvaf $< -o $@
 
 # Charge amplifier layout, drawn into build/gds (never committed)
 layout:
@@ -62,7 +69,7 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-check: test extract signoff
+check: test model extract signoff
 
 clean:
 	rm -rf build spec .pytest_cache

@@ -180,15 +180,15 @@ def read_figures(path, names):
     return values
 
 
-def pole_zero_values(folder):
+def pole_zero_values(netlists, log):
     """Rf, R_pz, Cf and C_d from the unit counts of the simulated netlist and the units measured at the corner."""
-    text = netlist.read_netlists(folder / "run.sp", folder / "cells.spice")
+    text = netlist.read_netlists(*netlists)
     counts = netlist.pole_zero_units(text)
     resistor, capacitor = netlist.bench_units(text)
     if resistor != counts["resistor_size"] or capacitor != counts["capacitor_size"]:
         raise MeasurementError(f"the bench's test units {resistor}, {capacitor} differ from the cells' "
                                f"{counts['resistor_size']}, {counts['capacitor_size']}")
-    measured = read_figures(folder / "run.log", ("unit_r_ohms", "unit_c_ff"))
+    measured = read_figures(log, ("unit_r_ohms", "unit_c_ff"))
     unit_r, unit_c = measured["unit_r_ohms"], measured["unit_c_ff"] * 1e-15
     return {"rf": counts["rf"] * unit_r, "rpz": counts["rpz"] * unit_r,
             "cf": counts["cf"] * unit_c, "cd": counts["cd"] * unit_c, "counts": counts}
@@ -280,7 +280,7 @@ def noise(folder):
         raise MeasurementError("the input-referred noise has a zero, so the transfer is unknown")
     transfer = onoise / inoise
     simulated = measure.integrate_noise(frequency, onoise)
-    values = pole_zero_values(folder)
+    values = pole_zero_values((folder / "run.sp", folder / "cells.spice"), folder / "run.log")
     added_density = transfer * np.sqrt(added_input_noise(frequency, temperature, values))
     added = measure.integrate_noise(frequency, added_density)
     total = float(np.hypot(simulated, added))

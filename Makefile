@@ -6,7 +6,7 @@ BENCH ?= pulse
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables cases bench test model layout extract layout-png signoff check clean enc-record crossings
+.PHONY: all tables cases bench test model sweeps sweep-linearity sweep-noise sweep-temperature layout extract layout-png signoff check clean enc-record crossings
 
 all: check
 
@@ -62,6 +62,25 @@ crossings:
 		--bench loop_csa loop_pz loop_sk bias_start pulse linearity wakeup supply --corners $(CROSSINGS) -j 4 \
 		--title "Crossings outside CI" --state "$(STATE)" --command "make crossings STATE=" \
 		--out doc/records/crossings.txt
+
+# Long sweeps on the model, recorded in doc/records
+MODEL_RUN := build/sweeps/model/spec/model/tt
+sweeps: sweep-linearity sweep-noise sweep-temperature
+
+$(MODEL_RUN)/model_params.spice: model extract
+	signoff sim signoff/andivo.toml model --corner tt --out build/sweeps/model
+
+sweep-linearity: $(MODEL_RUN)/model_params.spice
+	-signoff sim signoff/andivo.toml linearity --corner tt --out build/sweeps/linearity
+	$(PYTHON) tools/sweep.py linearity --model-run $(MODEL_RUN) \
+		--transistor-run build/sweeps/linearity/spec/linearity/tt --out doc/records/model_linearity.txt
+
+sweep-noise: $(MODEL_RUN)/model_params.spice
+	$(PYTHON) tools/sweep.py noise --model-run $(MODEL_RUN) --out doc/records/model_noise.txt
+
+sweep-temperature: model extract
+	$(PYTHON) tools/sweep.py temperature --config sweeps/andivo_sweeps.toml -j 8 \
+		--out doc/records/model_temperature_supply.txt
 
 signoff:
 	@for config in $(CONFIGS); do \

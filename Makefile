@@ -6,7 +6,7 @@ BENCH ?= pulse
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables cases bench test layout extract layout-png signoff check clean enc-record crossings
+.PHONY: all tables cases bench test layout extract layout-png signoff check clean enc-record crossings plots
 
 all: check
 
@@ -61,6 +61,21 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Datasheet plots in doc/: make plots, or make plots PLOTS="pulse noise wakeup" for some of them.
+# The sims exit non-zero on a missed row; their waveforms are still drawn, and a missing one stops tools/plots.py.
+PLOTS ?= pulse noise linearity wakeup
+plots: $(if $(filter-out linearity,$(PLOTS)),extract)
+ifneq ($(filter pulse,$(PLOTS)),)
+	-signoff sim signoff/andivo.toml pulse --corner tt,ss_cold,ff_hot --samples 0 -j 3
+endif
+ifneq ($(filter noise,$(PLOTS)),)
+	-signoff sim signoff/andivo.toml noise --corner tt -j 3
+endif
+ifneq ($(filter wakeup,$(PLOTS)),)
+	-signoff sim signoff/andivo.toml wakeup --corner tt -j 3
+endif
+	$(PYTHON) tools/plots.py --only $(PLOTS)
 
 check: test extract signoff
 

@@ -6,7 +6,8 @@ BENCH ?= pulse
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables cases bench test model sweeps sweep-linearity sweep-noise sweep-temperature layout extract layout-png signoff check clean enc-record crossings
+.PHONY: all tables cases bench test model sweeps sweep-linearity sweep-noise sweep-temperature layout extract layout-png \
+	plots signoff check clean enc-record crossings
 
 all: check
 
@@ -87,6 +88,14 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Datasheet plots in doc/, from fresh runs at the CI corners and the model's records
+# signoff sim exits 1 on a missed row (the ENC), so its exit is ignored; a missing waveform stops the script.
+plots: extract
+	-signoff sim signoff/andivo.toml pulse --corner tt,ss_cold,ff_hot --samples 0 -j 3
+	-signoff sim signoff/andivo.toml noise --corner tt
+	-signoff sim signoff/andivo.toml wakeup --corner tt
+	$(PYTHON) tools/plots.py
 
 check: test model extract signoff
 

@@ -16,7 +16,7 @@ The pulse at OUT goes negative from a baseline of about 0.8 V for the electrons 
 
 ## Results
 
-The table gives every row of the specification as the channel meets it now. The charge amplifier (csa_amp and csa_feedback) is simulated from its drawn layout, extracted by Magic (capacitance only, parallel fingers merged, see below), and the other blocks from their schematics with estimated wire loads. The source column says which: *CSA extracted* means the charge amplifier extracted and every other block schematic.
+The table gives every row of the specification as the channel meets it now. doc/datasheet.rst is the channel's datasheet, with the same figures, the model and the plots. The charge amplifier (csa_amp and csa_feedback) is simulated from its drawn layout, extracted by Magic (capacitance only, parallel fingers merged, see below), and the other blocks from their schematics with estimated wire loads. The source column says which: *CSA extracted* means the charge amplifier extracted and every other block schematic.
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ The table gives every row of the specification as the channel meets it now. The 
 | PZ stage loop phase margin | at least 45 deg | 54.2 deg | ff_hot | schematic |
 | SK opamp loop phase margin | at least 45 deg | 89.5 deg | ff_hot | schematic |
 | Bias start-up | at most 10 us | 7.8 us | ss_cold | CSA extracted |
-| Model peak against transistors | at most 2 % | not built | | |
+| Model peak against transistors, 80 fC triangle | at most 2 % | 0.88 % | tt | model and CSA extracted |
 | ENC, stretch | at most 200 e- | 426 e- | ff_hot | CSA extracted |
 | Peaking time, stretch | 212 to 259.2 ns | 237 to 340 ns | ff_hot, ss_cold | CSA extracted |
 
@@ -83,7 +83,15 @@ The ENC is an estimate from `.noise` integrated from 10 Hz to 1 GHz at the shape
 | Rf, R_pz and leakage, added | 74 e- | 72 e- | 74 e- |
 | Total | 386 e- | 352 e- | 426 e- |
 
-At OUT the same runs give 566 e- at tt, which includes the kT/C of the 2 pF ADC load. The row is out of reach with an nfet_01v8 input device at 2.2 mW: the device alone is 361 e- at ff_hot with its 5.00 pF of AC input capacitance, drawn (`loop_csa`), and the passives add about 135 e-. The three recorded attempts on the schematic (541, 449 and 423 e- at ff_hot) are in doc/records; the drawn charge amplifier gives 426 e-. An nfet_01v8_lvt input device, with about a quarter of the flicker density, is the route to 300 e- and below, outside this specification.
+At OUT, which the ADC samples, the same runs give 566 e- at tt. The 2 pF load's kT/C is only about 113 e- of that; most of the rest is the buffer's unfiltered bias copy, which is not yet mended and is on the pending list. The row is out of reach with an nfet_01v8 input device at 2.2 mW: the device alone is 361 e- at ff_hot with its 5.00 pF of AC input capacitance, drawn (`loop_csa`), and the passives add about 135 e-. The three recorded attempts on the schematic (541, 449 and 423 e- at ff_hot) are in doc/records; the drawn charge amplifier gives 426 e-. An nfet_01v8_lvt input device, with about a quarter of the flicker density, is the route to 300 e- and below, outside this specification.
+
+### Model
+
+models/andivo.va is a Verilog-A model of the channel in ddt() state equations, which OpenVAF compiles into build/models/andivo.osdi (`make model`). It has the charge amplifier as an integrator with its Rf decay (cf, tau_f), the CR stage with its zero at tau_f (1 + pz_error), its gain and its pole at a, one pole for the stages' bandwidths (tau_stage), the Sallen-Key poles at a sqrt(2) with their Q (q_sk, 0.707 for the ideal a(1 +- i)), the buffer (gain_buffer, compression) and a white noise source ahead of the Sallen-Key poles (noise).
+
+The `model` bench (andivo/model.py, a command bench of signoff/andivo.toml) takes every parameter from transistor runs of the blocks at the corner being judged: the CSA output's step and decay, the pole-zero units, a fit of the shaper output's impulse response, OUT's heights at 80 and 160 fC, and `.noise` at OUT with the res_xhigh_po bodies and the leakage added. It then simulates the model and the transistor channel with the same 80 fC triangle from the 10 pF, 1 nA detector and prints `peak_error_pct`. With the CSA extracted the model lies 0.88 % (tt), 0.88 % (ss_cold) and 0.74 % (ff_hot) under the transistors, and its output noise matches theirs to 0.1 %.
+
+The records too long for CI run the model (`make sweeps`, each written to doc/records with its command): the linearity from 0 to 160 fC in 1 fC steps (model_linearity.txt), the output noise spectrum (model_noise.txt), and the gain and peaking time against temperature and supply (model_temperature_supply.txt, with the model's parameters from block runs at each of 15 points). Each prints CI's transistor point beside the model's value.
 
 ### Supply current
 
@@ -120,14 +128,14 @@ Rows that are not met, and parts of the specification not built yet, are listed 
 
 ## Using the project
 
-You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 and the sign-off command `signoff`, which this project uses and does not contain. Set up the Python packages and run the channel's pulse at the typical corner with
+You need ngspice, OpenVAF, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 and the sign-off command `signoff`, which this project uses and does not contain. Set up the Python packages and run the channel's pulse at the typical corner with
 
 ```
 python3 -m pip install -r requirements.txt
 make bench BENCH=pulse CORNER=tt
 ```
 
-`make bench` first draws the charge amplifier (`make layout`) and extracts it (`make extract`, which needs Magic and netgen), since the configurations simulate it extracted.
+`make bench` first compiles the model (`make model`), draws the charge amplifier (`make layout`) and extracts it (`make extract`, which needs Magic and netgen), since the configurations simulate it extracted.
 
 Run the measurement tests and the whole sign-off with
 
@@ -135,7 +143,7 @@ Run the measurement tests and the whole sign-off with
 make check
 ```
 
-which runs pytest, draws and extracts the charge amplifier, and then runs `signoff run` on every configuration in `signoff/`: signoff/andivo.toml for the channel and signoff/csa.toml for the drawn charge amplifier alone. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+which runs pytest, compiles the model, draws and extracts the charge amplifier, and then runs `signoff run` on every configuration in `signoff/`: signoff/andivo.toml for the channel and signoff/csa.toml for the drawn charge amplifier alone. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
@@ -149,6 +157,9 @@ which runs pytest, draws and extracts the charge amplifier, and then runs `signo
 | `doc/records/` | the ENC attempt records and the crossings record, each with the command that made it |
 | `tools/record.py` | runs benches with `signoff sim` and writes their figures to a record |
 | `tests/faults/` | planted circuit and layout faults, applied by `signoff run` to a copy |
-| `doc/` | the design review table, the design notes and the layout picture |
+| `models/` | andivo.va, the Verilog-A model |
+| `sweeps/`, `tools/sweep.py` | the model sweeps' points and script |
+| `tools/plots.py` | the datasheet's plots (`make plots`) |
+| `doc/` | the datasheet, the design review table, the design notes and the plots |
 
 The gm/ID tables are rebuilt with `make tables`.

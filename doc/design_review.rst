@@ -8,8 +8,10 @@ were drawn. DR20 to DR25 came from a review of the first cut and of the revised
 noise plan, each checked by a one-device ngspice run or by the first cut's own
 figures, and were fixed in the circuits and benches. DR26 to DR32 came from
 drawing the charge amplifier, each found in the runs of its extracted netlist,
-and were fixed in the layout, the schematic or the configurations. The last
-column names the bench or test that covers it and what that bench gave in
+and were fixed in the layout, the schematic or the configurations. DR33 to
+DR39 came from a review of the channel with the charge amplifier drawn, and
+their fixes are not built yet. The last column names the bench or test that
+covers it and what that bench gave in
 ``signoff run signoff/andivo.toml`` at the CI corners (tt, ss_cold, ff_hot),
 with the charge amplifier extracted from its layout and the other blocks on
 their schematics.
@@ -308,3 +310,52 @@ channel, and *minor* where it hides a fault or costs margin.
      - The deck gives ``optran`` and ``reltol`` again after every ``reset``.
      - The linearity run log shows ten transient operating points; the post
        script's drift check (0.2 mV/us) holds, 2e-6 mV/us at ff_hot.
+   * - DR33
+     - The buffer's sink copies an unfiltered bias diode eight times, and its
+       current noise reaches OUT through 1/gm of the follower, so the ENC at
+       OUT is 566 e- against 386 e- at the shaper output at tt.
+     - serious
+     - Not built yet: a filtered, degenerated sink and a follower of about
+       four times the gate area, for at most 150 e- added at OUT.
+     - ``noise`` prints ``enc_at_out_electrons`` (566 e- at tt). Listed in
+       signoff/pending.
+   * - DR34
+     - The gain's 20 mismatch samples at ss_cold give 2.090 to 2.179 mV/fC,
+       four under 2.125, with R_d and R2 drawn as 0.35 um strips.
+     - serious
+     - Not built yet: find the elements that set the spread, build R_d and R2
+       from one wide unit, and re-centre the gain.
+     - Listed in signoff/pending; no row of the project's own yet.
+   * - DR35
+     - With the system's externally managed python3 first on PATH, the
+       README's and .ci/run's pip line stops.
+     - serious
+     - Not built yet: ``make setup`` with a virtual environment.
+     - Listed in signoff/pending.
+   * - DR36
+     - The linearity bench repeats its 200 us start-up for each of its ten
+       charges, 620 to 720 s a corner, and CI took 20 minutes.
+     - minor
+     - Not built yet: one settled state a corner, each charge started from it.
+     - Listed in signoff/pending.
+   * - DR37
+     - After the peak OUT dips again by 2.5 mV (1.3 % of the peak) about
+       0.9 us later at tt, so a second pulse 1 us later reads 1.06 % high.
+     - minor
+     - No circuit change. The design note on the excursion after the peak
+       gives the cause.
+     - Not built yet: the pulse bench does not print the hump. Listed in
+       signoff/pending.
+   * - DR38
+     - A 10 mV sine on VDD moves OUT by 7.4 mV at 10 kHz and 0.85 mV at
+       5 MHz at tt, mostly through VREF's 60 kHz filter.
+     - serious
+     - Not built yet: VREF filtered under 100 Hz with its bypass released on
+       its own edge, and the CSA's and follower's paths cut.
+     - Not built yet: no supply-rejection bench. Listed in signoff/pending.
+   * - DR39
+     - The wake-up bench takes OUT's last sample as its final value, so a
+       drift slower than its 100 us run passes.
+     - serious
+     - Not built yet: the final value from the settled operating point.
+     - Listed in signoff/pending.

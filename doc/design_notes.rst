@@ -494,3 +494,40 @@ run and the post script refused the run (CSA_OUT rose by 0.17 to 0.29 mV/us at
 every corner). The deck now gives ``optran`` and ``reltol`` again after every
 ``reset``; its run log shows ten transient operating points, and OUT drifts by
 2e-6 mV/us at ff_hot. Each linearity run takes about 3.5 minutes longer.
+
+The CSA output is not one exponential
+-------------------------------------
+
+The model bench first fitted one exponential to the CSA output from 0.3 to
+4 us after an 80 fC impulse, and gave a decay of 7.35 us at tt with the zero
+R_pz C_d at 7.00 us, a pole-zero error of -4.7 %. The channel's own tail at
+2 us was 0.03 %, so the error lay in the fit. The CSA output stays nearly flat
+for the first few hundred ns while the feedback current charges the Rf
+string's body capacitance (the same start that the note on the excursion after
+the peak describes), and its local time constant falls from 8.4 us between 1.5
+and 2.5 us to 7.0 us after 2.5 us. The bench now takes the step from the
+plateau right after the charge and fits the decay from 1.5 us after it, which
+gives 6.99 us and +0.12 % at tt.
+
+Sallen-Key poles fixed at a(1 +- i) in the model
+------------------------------------------------
+
+With the Sallen-Key poles held at a(1 +- i) and one pole for the stage
+bandwidths, the model's fit to the shaper output left 0.9 to 1.8 % rms of the
+peak, and its peak for the 80 fC triangle came out 1.26 to 1.49 % under the
+transistors' at the three corners (``signoff sim signoff/andivo.toml model``),
+within the 2 % row but with little margin. The fitted pulse was taller and
+narrower at its top than the channel's. The SK opamp's finite bandwidth moves
+the poles' Q from 0.707 to 0.75 to 0.82, so the model now takes q_sk from the
+same fit. The fit then leaves 0.8 to 0.9 % rms, and the model lies 0.74 to
+0.88 % under the transistors.
+
+A voltage and a current on one Verilog-A branch
+-----------------------------------------------
+
+A first test module drove its output with ``V(out) <+ V(s)`` and added its
+noise with ``I(out) <+ white_noise(...)`` on the same branch. OpenVAF compiled
+it without a message, but the output behaved as a current source: the voltage
+contribution was dropped and a transient read 0 V. The model keeps every state
+on an internal node, adds the noise as a current into its own 1 Ohm node, and
+gives the output one voltage contribution.

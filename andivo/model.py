@@ -127,7 +127,7 @@ def run_ngspice(deck, folder):
     print(f"running ngspice on {deck.name}", flush=True)
     log = folder / (deck.stem + ".log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(LOG_ERRORS) or "simulation(s) aborted" in line.lower()]

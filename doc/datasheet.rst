@@ -390,10 +390,10 @@ of the blocks at the corner being judged (the ``model`` bench):
      - 173 nV/rtHz
 
 The model's peak for an 80 fC triangle from the 10 pF, 1 nA detector lies 0.74
-to 0.88 % under the transistors' at the three corners (``model`` bench). About
-0.5 % of that comes from the impulse itself, which compresses slightly more
-than the slower triangle, and the rest from the second hump after the peak that
-the model leaves out.
+to 0.88 % under the transistors' at the three corners (``model`` bench). The
+model's pulse is slightly narrower at its top than the channel's, which keeps a
+second small dip after the peak (the design notes give its cause), so the
+slower triangle comes out lower in the model.
 
 Records too long for CI are made on the model by make targets and kept in
 doc/records with the command that made each one:
@@ -406,10 +406,17 @@ doc/records with the command that made each one:
      - Result
    * - model_linearity.txt
      - ``make sweep-linearity``
-     - LINEARITY_RESULT
+     - model INL 0.51 % (impulse) and 0.41 % (triangle) over 1 to 160 fC at
+       tt; at CI's five charges the model gives 0.31 % and 0.25 % against the
+       transistors' 0.28 % and 0.11 % from the ``linearity`` bench at tt. The
+       model's square-law compression, taken from two impulses, overstates the
+       triangle's.
    * - model_noise.txt
      - ``make sweep-noise``
-     - NOISE_RESULT
+     - 220.7 uV rms at OUT from the model against 221.0 uV from the
+       transistors (``model`` bench at tt, CI's point). The model's spectrum is
+       flat up to its Sallen-Key poles, while the transistors' holds the
+       flicker noise of the input device and the buffer below 10 kHz.
    * - model_temperature_supply.txt
      - ``make sweep-temperature``
      - gain 2.433 to 2.443 mV/fC and peak time 263 to 304 ns over -40 to 85 C

@@ -100,7 +100,7 @@ wrdata block_large.txt v(out)
 """
 
 MODEL_DECK = """\
-Andivo model bench, Verilog-A model
+Andivo model, {title}
 {detector}
 NCHANNEL in out 0 channel
 CADC out 0 2p
@@ -109,6 +109,12 @@ CADC out 0 2p
 .control
 set num_threads=1
 pre_osdi {osdi}
+{analyses}
+.endc
+.end
+"""
+
+MODEL_BENCH_ANALYSES = """\
 noise v(out) Iimp dec 20 10 1g
 setplot noise1
 wrdata model_noise.txt onoise_spectrum
@@ -116,10 +122,13 @@ setplot noise2
 print onoise_total
 option reltol=1e-5
 tran 0.5n 8u 0 2n
-wrdata model_pulse.txt v(out)
-.endc
-.end
-"""
+wrdata model_pulse.txt v(out)"""
+
+
+def model_deck(title, params, analyses):
+    """A deck of the Verilog-A model behind the bench's detector, with the given control lines."""
+    return MODEL_DECK.format(title=title, detector=DETECTOR, params=Path(params).resolve(),
+                             osdi=(ROOT / OSDI).resolve(), analyses=analyses)
 
 
 def run_ngspice(deck, folder):
@@ -305,7 +314,7 @@ def bench(folder):
 
     # the model with the same detector and charges
     deck = folder / "model.sp"
-    deck.write_text(MODEL_DECK.format(detector=DETECTOR, params=card, osdi=osdi))
+    deck.write_text(model_deck("80 fC impulse and triangle", card, MODEL_BENCH_ANALYSES))
     run_ngspice(deck, folder)
     impulse, impulse_time, triangle, triangle_time, rms = model_figures(folder)
 

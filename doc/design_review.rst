@@ -19,6 +19,13 @@ their schematics.
 Severity is *serious* where the fault would fail a binding row or stop the
 channel, and *minor* where it hides a fault or costs margin.
 
+The channel has no logic beyond its transistor-level reset timer, so no logic
+bench, reset test or OpenROAD flow applies, and no logic fault is planted. The
+Verilog-A model is covered by the ``model`` bench, whose row
+(``model_agreement``) holds at every corner, and the Sallen-Key capacitor fault
+(tests/faults/sk_ground_cap_full_size.patch) moves the model's a and fails the
+``function_typical`` row.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 28 24

@@ -1,4 +1,4 @@
-"""Model bench: block runs on transistors, the Verilog-A model's parameters, and its peak against the channel."""
+"""Model bench"""
 
 import os
 import subprocess
@@ -9,16 +9,15 @@ import numpy as np
 from scipy import signal
 from scipy.optimize import least_squares
 
-from andivo import measure, netlist
+from andivo import measure
 from andivo.measure import MeasurementError
-from andivo.post import (BOLTZMANN, BASELINE_FROM, IMPULSE_AT, IMPULSE_WIDTH, OUT_RANGE, CSA_OUT_RANGE,
+from andivo.post import (BASELINE_FROM, IMPULSE_AT, IMPULSE_WIDTH, OUT_RANGE, CSA_OUT_RANGE,
                          TRIANGLE_AT, added_input_noise, check_level, check_settled, emit, load,
                          pole_zero_values, read_figures)
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = Path("build/models/andivo.osdi")
 CHARGE = 80e-15
-LARGE_CHARGE = 160e-15
 CHARGE_AT = IMPULSE_AT + IMPULSE_WIDTH / 2
 LOG_ERRORS = ("error", "aborted", "timestep too small", "singular matrix")
 
@@ -227,18 +226,19 @@ def characterise(folder, temperature):
     check_level("CSA_OUT", measure.baseline(time, csa_out, BASELINE_FROM, IMPULSE_AT - 0.05e-6), CSA_OUT_RANGE)
     check_settled("OUT", time, out, BASELINE_FROM, IMPULSE_AT - 0.05e-6)
 
-    # charge amplifier: step per charge, and the decay once Rf's body capacitance has charged
+    # Take the CSA's step and its decay
+    # The fit starts 1.5 us after the charge, because the output stays flat while Rf's body capacitance charges.
     csa_base = measure.baseline(time, csa_out, BASELINE_FROM, IMPULSE_AT - 0.05e-6)
     step = float(np.max(csa_out[(time > IMPULSE_AT) & (time < IMPULSE_AT + 0.5e-6)])) - csa_base
     tau_f = fit_decay(time, csa_out, csa_base, IMPULSE_AT + 1.5e-6, TRIANGLE_AT - 0.05e-6)
     params["cf"] = CHARGE / step
     params["tau_f"] = tau_f
 
-    # pole-zero network: zero from its units
+    # Place the zero from the PZ units
     tau_z = values["rpz"] * values["cd"]
     params["pz_error"] = tau_z / tau_f - 1
 
-    # PZ stage and shaper: gain, a and the stages' bandwidth
+    # Fit the PZ stage and shaper
     sk_base = measure.baseline(time, sk_out, BASELINE_FROM, IMPULSE_AT - 0.05e-6)
     gain, a, q_sk, tau_stage, fit_rms = fit_shaper(time, sk_out, sk_base, params["cf"], tau_f * 1e6, tau_z * 1e6)
     params.update(gain=gain, a=a, q_sk=q_sk, tau_stage=tau_stage)
@@ -246,7 +246,7 @@ def characterise(folder, temperature):
     shaper_peak = float(np.max(chain_response(t_fine, CHARGE, params["cf"], tau_f * 1e6, tau_z * 1e6,
                                               gain, a * 1e-6, q_sk, tau_stage * 1e6)))
 
-    # buffer and compression: OUT's heights at 80 and 160 fC
+    # Compare OUT's heights at 80 and 160 fC
     small, _, out_base = pulse_height(time, out, IMPULSE_AT)
     time_large, (out_large,) = load(folder / "block_large.txt", 1)
     large, _, _ = pulse_height(time_large, out_large, IMPULSE_AT)
@@ -254,18 +254,18 @@ def characterise(folder, temperature):
     params["gain_buffer"] = linear / shaper_peak
     params["compression"] = compression
 
-    # rest level of OUT, less the leakage's offset through the chain
+    # Remove the leakage's offset from the rest level
     leak_offset = 1e-9 * tau_f / params["cf"] * gain / (a * tau_z) * params["gain_buffer"]
     params["baseline"] = out_base + leak_offset
 
-    # noise at OUT with the res_xhigh_po bodies and the leakage added, as a white source ahead of the SK poles
+    # Size the white noise source from OUT's noise, bodies and leakage added
     frequency, (onoise, inoise) = load(folder / "block_noise.txt", 2)
     if np.any(inoise <= 0):
         raise MeasurementError("the input-referred noise has a zero, so the transfer is unknown")
     added_density = onoise / inoise * np.sqrt(added_input_noise(frequency, temperature, values))
     out_rms = float(np.hypot(measure.integrate_noise(frequency, onoise),
                              measure.integrate_noise(frequency, added_density)))
-    # a second-order low-pass passes white noise over omega Q / 4 of bandwidth
+    # A second-order low-pass passes white noise over omega Q / 4 of bandwidth.
     bandwidth = a * np.sqrt(2) * q_sk / 4
     params["noise"] = out_rms / (params["gain_buffer"] * np.sqrt(bandwidth))
 
@@ -299,20 +299,20 @@ def bench(folder):
     if not osdi.exists():
         raise MeasurementError(f"{osdi} is missing; make model compiles it")
 
-    # transistor runs of the blocks
+    # Run the blocks on transistors
     deck = folder / "channel.sp"
     deck.write_text(TRANSISTOR_DECK.format(header=header, cells=cells, root=ROOT, supply=SUPPLY,
                                             detector=DETECTOR))
     run_ngspice(deck, folder)
 
-    # model parameters
+    # Write the model parameters
     params, figures = characterise(folder, temperature)
     card = folder / "model_params.spice"
     write_model_card(card, params)
     for name in MODEL_PARAMETERS:
         print(f"model_{name} = {params[name]:.6g}", flush=True)
 
-    # the model with the same detector and charges
+    # Run the model with the same detector and charges
     deck = folder / "model.sp"
     deck.write_text(model_deck("80 fC impulse and triangle", card, MODEL_BENCH_ANALYSES))
     run_ngspice(deck, folder)

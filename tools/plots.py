@@ -1,4 +1,4 @@
-"""Datasheet plots from the run folders of signoff sim and the model's linearity record."""
+"""Datasheet plots"""
 
 import argparse
 import sys

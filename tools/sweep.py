@@ -1,4 +1,4 @@
-"""Long sweeps on the Verilog-A model, written to text records beside the transistor points that CI runs."""
+"""Model sweeps"""
 
 import argparse
 import datetime
@@ -73,7 +73,7 @@ def linearity(args):
     table = np.array(table)
     charges = table[:, 0]
 
-    # transistor heights of the CI bench at its five charges
+    # Read the linearity bench's heights at its five charges
     transistor = {}
     for shape in ("impulse", "triangle"):
         for charge in LINEARITY_CHARGES:

@@ -16,6 +16,19 @@ def git(*args):
     return result.stdout.strip() if result.returncode == 0 else "unknown"
 
 
+SOURCES = ("cells", "benches", "andivo", "models", "signoff")
+
+
+def preamble(header, title, state, command, run_on):
+    """Opening lines of a record: generator, title, design state, command and date."""
+    commit = git("rev-parse", "--short", "HEAD")
+    dirty = git("status", "--porcelain", "--untracked-files=no", "--", *SOURCES)
+    return [header, "", title, "",
+            f"Design state: commit {commit}{' with uncommitted changes to the sources' if dirty else ''}. {state}",
+            f"Command: {command}",
+            f"Run on: {datetime.date.today().isoformat()}. {run_on}", ""]
+
+
 def figures(folder):
     """Figures printed as 'name = number' in a run folder's logs, in order, or None if it has none."""
     found = []
@@ -56,13 +69,8 @@ def main(argv=None):
     corners = args.corners.split(",")
     if args.command.endswith("STATE="):
         args.command += '"' + args.state.replace('"', '\\"') + '"'
-    commit = git("rev-parse", "--short", "HEAD")
-    dirty = git("status", "--porcelain", "--untracked-files=no", "--", "cells", "benches", "andivo", "signoff")
-    lines = [HEADER, "", args.title, "",
-             f"Design state: commit {commit}{' with uncommitted changes to the sources' if dirty else ''}. {args.state}",
-             f"Command: {args.command}",
-             f"Run on: {datetime.date.today().isoformat()}, with signoff sim {args.config} BENCH --corner {args.corners} --samples 0 for each bench",
-             ""]
+    lines = preamble(HEADER, args.title, args.state, args.command,
+                     f"Each bench run by signoff sim {args.config} BENCH --corner {args.corners} --samples 0.")
     missing = 0
     for bench in args.bench:
         work = args.work / f"{args.out.stem}.{bench}"

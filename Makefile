@@ -1,34 +1,47 @@
 # Andivo build and check targets
 
-PYTHON ?= python3
+# Python steps run in the project's virtual environment, because the system's python3 is
+# externally managed. Its bin goes first on PATH so that signoff's post scripts use it too.
+VENV := .venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 CONFIG ?= signoff/andivo.toml
 BENCH ?= pulse
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables cases bench test model sweeps sweep-linearity sweep-noise sweep-temperature layout extract layout-png \
+.PHONY: all setup tables cases bench test model sweeps sweep-linearity sweep-noise sweep-temperature layout extract layout-png \
 	plots signoff check clean enc-record crossings
 
 all: check
 
-tables:
+# Virtual environment with requirements.txt
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+tables: setup
 	$(PYTHON) tools/gmid.py --corner tt --temp 27 --out tables
 
-cases:
+cases: setup
 	PYTHONPATH=. $(PYTHON) tests/cases/make_cases.py
 
 bench: model extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ENC attempt record: make enc-record ATTEMPT=N STATE="what changed"
-enc-record:
+enc-record: setup
 	@test -n "$(ATTEMPT)" -a -n "$(STATE)" || { echo "set ATTEMPT and STATE"; exit 1; }
 	$(PYTHON) tools/record.py --bench noise --corners tt,ss_cold,ff_hot \
 		--title "ENC attempt $(ATTEMPT)" --state "$(STATE)" \
 		--command "make enc-record ATTEMPT=$(ATTEMPT) STATE=" \
 		--out doc/records/enc_attempt_$(ATTEMPT).txt
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Verilog-A model, compiled by OpenVAF into build/models
@@ -39,7 +52,7 @@ build/models/andivo.osdi: models/andivo.va
 	openvaf $< -o $@
 
 # Charge amplifier layout, drawn into build/gds (never committed)
-layout:
+layout: setup
 	mkdir -p build/gds
 	$(PYTHON) layout/csa.py build/gds
 
@@ -57,7 +70,7 @@ layout-png: layout
 
 # Crossings outside CI: make crossings STATE="what the design is"
 CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,ff_hot_high_rc,ss_cold_high_supply_low_rc
-crossings:
+crossings: setup
 	@test -n "$(STATE)" || { echo "set STATE"; exit 1; }
 	$(PYTHON) tools/record.py --config crossings/andivo_crossings.toml \
 		--bench loop_csa loop_pz loop_sk bias_start pulse linearity wakeup supply --corners $(CROSSINGS) -j 4 \
@@ -76,10 +89,10 @@ sweep-linearity: $(MODEL_RUN)/model_params.spice
 	$(PYTHON) tools/sweep.py linearity --model-run $(MODEL_RUN) \
 		--transistor-run build/sweeps/linearity/spec/linearity/tt --out doc/records/model_linearity.txt
 
-sweep-noise: $(MODEL_RUN)/model_params.spice
+sweep-noise: setup $(MODEL_RUN)/model_params.spice
 	$(PYTHON) tools/sweep.py noise --model-run $(MODEL_RUN) --out doc/records/model_noise.txt
 
-sweep-temperature: model extract
+sweep-temperature: setup model extract
 	$(PYTHON) tools/sweep.py temperature --config sweeps/andivo_sweeps.toml -j 8 \
 		--out doc/records/model_temperature_supply.txt
 
@@ -91,7 +104,7 @@ signoff:
 
 # Datasheet plots in doc/, from fresh runs at the CI corners and the model's records
 # signoff sim exits 1 on a missed row (the ENC), so its exit is ignored; a missing waveform stops the script.
-plots: extract
+plots: setup extract
 	-signoff sim signoff/andivo.toml pulse --corner tt,ss_cold,ff_hot --samples 0 -j 3
 	-signoff sim signoff/andivo.toml noise --corner tt
 	-signoff sim signoff/andivo.toml wakeup --corner tt

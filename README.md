@@ -128,12 +128,14 @@ Rows that are not met, and parts of the specification not built yet, are listed 
 
 ## Using the project
 
-You need ngspice, OpenVAF, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 and the sign-off command `signoff`, which this project uses and does not contain. Set up the Python packages and run the channel's pulse at the typical corner with
+You need ngspice, OpenVAF, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with its venv module (Debian's python3-venv) and the sign-off command `signoff`, which this project uses and does not contain. Set up the Python packages and run the channel's pulse at the typical corner with
 
 ```
-python3 -m pip install -r requirements.txt
+make setup
 make bench BENCH=pulse CORNER=tt
 ```
+
+`make setup` creates a virtual environment in `.venv` (not committed) and installs requirements.txt into it. Every Python step of the Makefile runs in it, and the Makefile puts `.venv/bin` first on PATH, so signoff's post scripts use it too. A system python3 that is externally managed is never installed into.
 
 `make bench` first compiles the model (`make model`), draws the charge amplifier (`make layout`) and extracts it (`make extract`, which needs Magic and netgen), since the configurations simulate it extracted.
 

@@ -6,6 +6,10 @@ VENV := .venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# One BLAS thread a process, because the benches' post scripts run beside ngspice on every core
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
 CONFIG ?= signoff/andivo.toml
 BENCH ?= pulse
 CORNER ?= tt

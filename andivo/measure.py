@@ -108,6 +108,35 @@ def tail_ratio(time, value, base, t_peak, height, delay=2e-6):
     return abs(value_at(time, value, t_peak + delay) - base) / height
 
 
+def second_extremum(time, value, base, t_peak, height, sign=-1, span=3e-6, step=10e-9):
+    """First extremum after the peak's return: (delay after the peak, share of the peak), or None.
+
+    A share below zero is an undershoot; above zero, a second hump of the pulse's own sign.
+    """
+    if height <= 0:
+        raise MeasurementError("peak height must be positive")
+    time, value = check_waveform(time, value)
+    if t_peak + span > time[-1]:
+        raise MeasurementError(f"the record ends before {span} s after the peak")
+
+    # resample on a coarse grid so that the solver's steps make no false extremum
+    grid = np.arange(t_peak, t_peak + span, step)
+    excursion = sign * (np.interp(grid, time, value) - base) / height
+    rising = np.diff(excursion) > 0
+
+    # first turn from falling to rising, then, above zero, the next turn back
+    turns = np.flatnonzero(rising[1:] & ~rising[:-1]) + 1
+    if turns.size == 0:
+        return None
+    index = int(turns[0])
+    if excursion[index] >= 0:
+        falls = np.flatnonzero(~rising[index:])
+        if falls.size == 0:
+            return None
+        index += int(falls[0])
+    return float(grid[index] - t_peak), float(excursion[index])
+
+
 def settling_time(time, value, start, band, final=None):
     """Time after start when value last leaves final +- band (final defaults to the last sample)."""
     time, value = check_waveform(time, value)

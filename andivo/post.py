@@ -25,6 +25,7 @@ LINEARITY_CHARGES = (20e-15, 40e-15, 80e-15, 120e-15, 160e-15)
 OUT_RANGE = (0.3, 1.3)
 BASELINE_DRIFT = 200.0
 CSA_OUT_RANGE = (0.3, 1.2)
+SETTLED_DRIFT = 0.1e-3
 
 LEAKAGE_AMPS = 1e-9
 
@@ -102,7 +103,22 @@ def impulse_figures(time, out, charge, at=IMPULSE_AT):
         "shape_error_pct": 100 * rms / height,
         "tail_pct": 100 * tail,
         "height_v": height,
+        "peak_at": t_peak,
     }
+
+
+def second_pulse(time, out, figures):
+    """Hump after the peak, and the error of a second pulse at 1, 2 and 3 us by superposition."""
+    base, height, t_peak = figures["baseline_v"], figures["height_v"], figures["peak_at"]
+    hump = measure.second_extremum(time, out, base, t_peak, height)
+    if hump is None:
+        print("no second extremum within 3 us of the peak", flush=True)
+    else:
+        emit("hump_pct", 100 * hump[1])
+        emit("hump_time_ns", hump[0] * 1e9)
+    for spacing in (1, 2, 3):
+        residue = -(measure.value_at(time, out, t_peak + spacing * 1e-6) - base) / height
+        emit(f"pair_error_{spacing}us_pct", 100 * residue)
 
 
 def pulse(folder):
@@ -116,6 +132,7 @@ def pulse(folder):
     emit("gain_margin_low_pct", 100 * (figures["gain_mv_per_fc"] / low - 1))
     emit("gain_margin_high_pct", 100 * (1 - figures["gain_mv_per_fc"] / high))
     emit("baseline_drift_mv_per_us", drift * 1e-3)
+    second_pulse(time, out, figures)
 
     base = measure.baseline(time, out, TRIANGLE_AT - 0.6e-6, TRIANGLE_AT - 0.05e-6)
     check_level("OUT", base, OUT_RANGE)
@@ -309,13 +326,44 @@ def noise(folder):
     emit("enc_at_out_electrons", measure.enc_electrons(out_rms, gain_out))
 
 
+def settled_values(folder):
+    """Final OUT, IN, CSA_OUT and VREF from the 200 ms continuation, which must have stopped moving."""
+    time, (out, signal_in, csa_out, vref, power_down) = load(folder / "wakeup_settle.txt", 5)
+    if np.max(np.abs(power_down)) > 0.1:
+        raise MeasurementError("PD is not held low while the channel settles")
+    for name, node in (("OUT", out), ("VREF", vref)):
+        drift = float(node[-1]) - measure.value_at(time, node, 0.75 * time[-1])
+        if abs(drift) > SETTLED_DRIFT:
+            raise MeasurementError(f"{name} still moves by {drift * 1e3:.3g} mV over the last quarter "
+                                   f"of the settling run, so its final value is unknown")
+    return {name: float(node[-1]) for name, node in
+            (("out", out), ("in", signal_in), ("csa_out", csa_out), ("vref", vref))}
+
+
 def wakeup(folder):
+    settled = settled_values(folder)
+    check_level("OUT", settled["out"], OUT_RANGE)
+    check_level("CSA_OUT", settled["csa_out"], CSA_OUT_RANGE)
+    for name, value in settled.items():
+        emit(f"{name}_settled_v", value)
     time, (out, supply, signal_in, csa_out) = load(folder / "wakeup.txt", 4)
-    emit("wakeup_us", measure.settling_time(time, out, PD_RELEASE, 2e-3) * 1e6)
+
+    # OUT's settling against the powered channel's settled state, not the record's last sample
+    emit("out_error_50us_mv", 1e3 * (measure.value_at(time, out, PD_RELEASE + 50e-6) - settled["out"]))
+    emit("out_error_end_mv", 1e3 * (float(out[-1]) - settled["out"]))
+    try:
+        wakeup_us = measure.settling_time(time, out, PD_RELEASE, 2e-3, final=settled["out"]) * 1e6
+    except MeasurementError:
+        wakeup_us = (time[-1] - PD_RELEASE) * 1e6
+        print("OUT is still outside 2 mV of its settled value at the end of the record, "
+              "so wakeup_us is a lower bound", flush=True)
+    emit("wakeup_us", wakeup_us)
+
     for name, node in (("in", signal_in), ("csa_out", csa_out)):
         emit(f"{name}_at_release_v", measure.value_at(time, node, PD_RELEASE))
-        emit(f"{name}_final_v", float(node[-1]))
-        emit(f"{name}_settle_us", measure.settling_time(time, node, PD_RELEASE, 2e-3) * 1e6)
+        emit(f"{name}_error_end_mv", 1e3 * (float(node[-1]) - settled[name]))
+    at_reset = read_figures(folder / "run.log", ("in_at_rst_v",))["in_at_rst_v"]
+    emit("in_error_at_rst_mv", 1e3 * (at_reset - settled["in"]))
     final = float(supply[-1])
     emit("supply_settle_us", measure.settling_time(time, supply, PD_RELEASE, abs(final) * 0.02) * 1e6)
     time, currents = load(folder / "wakeup_bias.txt", 4)

@@ -18,7 +18,14 @@ XDUT in out pd ibias vdd 0 andivo
 CADC out 0 2p
 
 .control
+* skip this block when the deck is read again to settle
+if $?settling
+  echo "deck read again from the end of the wake-up"
+else
+set settling
 set num_threads=1
+
+* wake up from power-down
 save v(vdd) v(out) v(in) v(xdut.rst) v(xdut.csa_out) i(VDD)
 + @m.xdut.xbias.xmcsa.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmpz.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbias.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmbuf.msky130_fd_pr__nfet_01v8[id]
@@ -26,13 +33,28 @@ tran 2n 100u 0 20n
 wrdata wakeup.txt v(out) i(VDD) v(in) v(xdut.csa_out)
 wrdata wakeup_bias.txt @m.xdut.xbias.xmcsa.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmpz.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmbuf.msky130_fd_pr__nfet_01v8[id]
 
-* reset hold and IN's distance from its final value when RST falls
+* reset hold and IN's value when RST falls
 meas tran rst_fall when v(xdut.rst)={vdd/2} fall=1
 meas tran in_at_rst find v(in) when v(xdut.rst)={vdd/2} fall=1
-meas tran in_final find v(in) at=99.9u
 let rst_hold_us = (rst_fall - 5e-6) * 1e6
-let in_error_at_rst_mv = (in_at_rst - in_final) * 1e3
 echo "rst_hold_us = $&rst_hold_us"
-echo "in_error_at_rst_mv = $&in_error_at_rst_mv"
+echo "in_at_rst_v = $&in_at_rst"
+
+* continue the powered channel for 200 ms from the wake-up's last state, for the final values
+* A drift slower than the 100 us record, such as a slow filter's, would otherwise pass. The
+* deck is read again with every node held at its last value, PD stays low, and gear
+* integration takes the long steps.
+wrnodev wakeup_end.ic
+echo "* wakeup continued to the settled state" > wakeup_settle.sp
+echo ".include run.sp" >> wakeup_settle.sp
+echo ".include wakeup_end.ic" >> wakeup_settle.sp
+echo ".end" >> wakeup_settle.sp
+source wakeup_settle.sp
+alter @vpd[pwl] = [ 0 0 1 0 ]
+option method=gear
+save v(out) v(in) v(xdut.csa_out) v(xdut.vref) v(pd)
+tran 10u 200m 0 100u
+wrdata wakeup_settle.txt v(out) v(in) v(xdut.csa_out) v(xdut.vref) v(pd)
+end
 .endc
 .end

@@ -531,3 +531,27 @@ it without a message, but the output behaved as a current source: the voltage
 contribution was dropped and a transient read 0 V. The model keeps every state
 on an internal node, adds the noise as a current into its own 1 Ohm node, and
 gives the output one voltage contribution.
+
+ngspice's snapshot crashed on the channel
+-----------------------------------------
+
+The linearity bench first ran each of its ten charges after its own 200 us
+start-up, which took about four minutes a corner. A first repair stopped one
+transient at 0.3 us, saved it with ``snsave`` and reloaded it with ``snload``
+for each charge. A one-resistor deck resumed correctly from the snapshot, but
+the channel's deck ended with a segmentation fault in ngspice 45 on the first
+reload, with or without the save list and options cleared. The bench now takes
+the start-up once, writes every node of the settled state with ``wrnodev`` as
+``.ic`` lines, reads its own deck again with them, and runs each charge from a
+Newton step with every node held. The ten pulse heights at tt agree with the
+old bench's within 3 uV, and the INL is the same to four figures (0.2800 %
+for the impulse, 0.1097 % for the triangle).
+
+Several BLAS threads in every test process
+------------------------------------------
+
+With ngspice runs on every core, ``make test`` took seven minutes against six
+seconds on an idle machine, because numpy's OpenBLAS started one spinning
+thread a core in each Python process. The Makefile now exports
+OPENBLAS_NUM_THREADS=1 and OMP_NUM_THREADS=1 for every step, the benches'
+post scripts included.

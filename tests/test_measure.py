@@ -75,6 +75,51 @@ def test_triangle_peak_from_closed_form():
     assert t_peak - AT == pytest.approx(dense[np.argmax(reference)], abs=1e-9)
 
 
+def hump_channel(hump):
+    """Ideal channel with a Gaussian bump of the given share of the peak 0.9 us after the peak."""
+    t, out = channel(end=5e-6)
+    height = 2.46e-3 * 80
+    t_peak = AT + 1e-9 + 150e-9 * np.pi / 2
+    return t, out - hump * height * np.exp(-(((t - t_peak - 0.9e-6) / 0.15e-6) ** 2)), t_peak, height
+
+
+def test_ideal_pulse_gives_its_own_small_hump():
+    # e^-x (1 - cos x) rises again after x = 2 pi, to 0.19 % of its peak about 0.94 us later
+    t, out, t_peak, height = hump_channel(0.0)
+    x = np.linspace(2 * np.pi, 4 * np.pi, 200001)
+    ideal = np.exp(-x) * (1 - np.cos(x))
+    expected = ideal.max() / np.exp(-np.pi / 2)
+    delay, share = measure.second_extremum(t, out, 0.8, t_peak, height)
+    assert share == pytest.approx(expected, rel=0.05)
+    assert delay == pytest.approx(x[ideal.argmax()] * 150e-9 - t_peak + AT + 1e-9, abs=20e-9)
+
+
+def test_second_hump_is_found():
+    t, out, t_peak, height = hump_channel(0.013)
+    delay, share = measure.second_extremum(t, out, 0.8, t_peak, height)
+    assert delay == pytest.approx(0.9e-6, abs=40e-9)
+    assert 0.013 < share < 0.016
+
+
+def test_undershoot_is_negative():
+    t, out, t_peak, height = hump_channel(-0.02)
+    delay, share = measure.second_extremum(t, out, 0.8, t_peak, height)
+    assert delay == pytest.approx(0.9e-6, abs=40e-9)
+    assert -0.02 < share < -0.017
+
+
+def test_exponential_return_has_no_second_extremum():
+    t = np.arange(0, 5e-6, 1e-9)
+    out = 0.8 - 0.2 * np.exp(-np.clip(t - 1.2e-6, 0, None) / 150e-9) * (t >= 1.2e-6)
+    assert measure.second_extremum(t, out, 0.8, 1.2e-6, 0.2) is None
+
+
+def test_short_record_for_hump_fails():
+    t, out, t_peak, height = hump_channel(0.013)
+    with pytest.raises(MeasurementError):
+        measure.second_extremum(t, out, 0.8, t_peak, height, span=6e-6)
+
+
 @pytest.mark.parametrize("order", [("tt", "ss_cold", "ff_hot"), ("ff_hot", "ss_cold", "tt")])
 def test_worst_corner_in_either_order(order):
     figures = {"tt": 0.12, "ss_cold": 0.31, "ff_hot": 0.08}

@@ -304,9 +304,28 @@ def noise(folder):
 
     frequency, (onoise_out,) = load(folder / "noise_out.txt", 1)
     gain_out = at_out["height_v"] / PULSE_CHARGE
+    emit("gain_sk_out_mv_per_fc", at_shaper["gain_mv_per_fc"])
+    emit("gain_out_mv_per_fc", at_out["gain_mv_per_fc"])
     out_rms = np.hypot(measure.integrate_noise(frequency, onoise_out), added * gain_out / gain_shaper)
+
+    # noise at OUT by group, and the buffer's own generators
+    for name, rms in group_shares(folder / "noise_out_shares.txt", inputs).items():
+        emit(f"out_group_{name}_uv", rms * 1e6)
+    power, _ = instance_powers(folder / "noise_out_shares.txt")
+    buffer_prefix = dict((name, prefix) for name, prefix, _ in NOISE_GROUPS)["buffer"]
+    for instance, value in sorted(power.items(), key=lambda item: -item[1]):
+        if instance.startswith(buffer_prefix):
+            emit(f"out_buffer_{instance.removeprefix(buffer_prefix)}_uv", np.sqrt(value) * 1e6)
+    for name, rms in generator_shares(folder / "noise_out_shares.txt"):
+        emit(f"out_share_{name}_uv", rms * 1e6)
+
+    enc_at_out = measure.enc_electrons(out_rms, gain_out)
     emit("out_noise_uv", out_rms * 1e6)
-    emit("enc_at_out_electrons", measure.enc_electrons(out_rms, gain_out))
+    emit("enc_at_out_electrons", enc_at_out)
+    enc = measure.enc_electrons(total, gain_shaper)
+    if enc_at_out < enc:
+        raise MeasurementError(f"the ENC at OUT ({enc_at_out:.4g} e-) is below the shaper output's ({enc:.4g} e-)")
+    emit("buffer_added_electrons", np.sqrt(enc_at_out**2 - enc**2))
 
 
 def wakeup(folder):

@@ -23,7 +23,7 @@ Vinj out amp dc 0 ac 0
 Iinj 0 out dc 0 ac 0
 
 * buffer with the adc load
-Xbuf out bout pd pdb ibbuf vdd 0 buffer
+Xbuf out bout pd pdb 0 ibbuf vdd 0 buffer
 CADC bout 0 2p
 
 .control

@@ -57,10 +57,12 @@ wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
 setplot noise2
 print all > noise_shares.txt
 
-* noise at OUT
-noise v(out) Iimp dec 20 10 1g
+* noise at OUT, with each generator's integrated share
+noise v(out) Iimp dec 20 10 1g 1
 setplot noise3
 wrdata noise_out.txt onoise_spectrum
+setplot noise4
+print all > noise_out_shares.txt
 
 * gain at the shaper output and at OUT
 option reltol=1e-5

@@ -26,9 +26,9 @@ Xbias_s ibias_s 0 pdb_s rst_s vref_s ib_csa_s ib_pz_s ib_sk_s ib_buf_s vdds 0 bi
 Xcsa_s in_s csa_out_s rst_s 0 pdb_s ib_csa_s vdds 0 csa
 Xpz_s csa_out_s pz_out_s vref_s 0 pdb_s ib_pz_s vdds 0 pzgain
 Xsk_s pz_out_s sk_out_s 0 pdb_s ib_sk_s vdds 0 shaper
-Xbuf_s sk_out_s out_s 0 pdb_s ib_buf_s vdds 0 buffer
+Xbuf_s sk_out_s out_s 0 pdb_s rst_s ib_buf_s vdds 0 buffer
 CADC_s out_s 0 2p
-.probe i(Xbias_s,10) i(Xcsa_s,7) i(Xpz_s,7) i(Xsk_s,6) i(Xbuf_s,6) i(RBIASS,1)
+.probe i(Xbias_s,10) i(Xcsa_s,7) i(Xpz_s,7) i(Xsk_s,6) i(Xbuf_s,7) i(RBIASS,1)
 
 
 .control

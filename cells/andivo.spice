@@ -8,7 +8,7 @@ Xbias IBIAS PD PDB RST VREF ib_csa ib_pz ib_sk ib_buf VDD VSS bias
 Xcsa IN csa_out RST PD PDB ib_csa VDD VSS csa
 Xpz csa_out pz_out VREF PD PDB ib_pz VDD VSS pzgain
 Xsk pz_out sk_out PD PDB ib_sk VDD VSS shaper
-Xbuf sk_out OUT PD PDB ib_buf VDD VSS buffer
+Xbuf sk_out OUT PD PDB RST ib_buf VDD VSS buffer
 
 * estimated wire loads between blocks
 Cw_in IN VSS 50f

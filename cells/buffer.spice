@@ -1,25 +1,44 @@
 * Output buffer
-.subckt buffer IN OUT PD PDB IBN VDD VSS
+.subckt buffer IN OUT PD PDB RST IBN VDD VSS
 
 * pmos bias diode, 10 uA at gm/ID 8
 Xpb IBN IBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* nmos bias diode fed by a 5 uA copy, gm/ID 14
+* 5 uA copy into the nmos diode
 Xpn nb IBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=2 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
-* follower, 40 uA at gm/ID 17, body tied to its source in deep n-well
-Xmf VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=8.8 l=0.5 m=2 ad=2.55 as=2.55 pd=18.18 ps=18.18
+* nmos diode in strong inversion, 0.15 V above the sink's gate-source voltage
+* It is long for its flicker noise, which reaches the sink below the filter corner.
+Xnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=8 ad=0.65 as=0.65 pd=5.08 ps=5.08
 
-* sink, 40 uA at gm/ID 14 to keep its saturation voltage near 0.15 V
-Xms OUT nb VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=2 m=8 ad=1.31 as=1.31 pd=9.58 ps=9.58
+* sink gate filter, 300 kOhm and 12 pF, corner near 45 kHz
+Xrf nb ng VSS sky130_fd_pr__res_high_po w=0.35 l=300
+
+* Use a pmos in accumulation with its n-well on VSS: an nfet with source, drain and
+* body on VSS shows only its overlap capacitance in the kit's .ac model.
+Xcf VSS ng VSS VSS sky130_fd_pr__pfet_01v8 w=25 l=20 m=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* filter bypass while RST holds, so that the sink starts with the bias
+Xbyp nb RST ng VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* follower, 40 uA near gm/ID 20, body tied to its source in deep n-well
+* Its thermal noise, not its flicker, leads at OUT and falls with gm/ID, hence the width.
+* The 4 um channel keeps its output conductance, and so VDD's path to OUT, low.
+Xmf VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=70 l=4 m=2 ad=20.3 as=20.3 pd=140.58 ps=140.58
+
+* sink, 40 uA near gm/ID 10 over 0.15 V of degeneration
+* A strong-inversion sink over a resistor gives less current noise than a weak-inversion one.
+Xms OUT ng ns VSS sky130_fd_pr__nfet_01v8 w=2.25 l=2 m=8 ad=0.65 as=0.65 pd=5.08 ps=5.08
+Xrs ns VSS VSS sky130_fd_pr__res_high_po w=2 l=22
 
 * power-down clamps
 Xsp_ibn IBN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsn_nb nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsn_ng ng PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 Cw_ibn IBN VSS 20f
 Cw_nb nb VSS 20f
+Cw_ng ng VSS 20f
 Cw_out OUT VSS 50f
 .ends buffer

@@ -21,13 +21,15 @@ Xcf VSS ng VSS VSS sky130_fd_pr__pfet_01v8 w=25 l=20 m=3 ad=7.25 as=7.25 pd=50.5
 * filter bypass while RST holds, so that the sink starts with the bias
 Xbyp nb RST ng VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* follower, 40 uA near gm/ID 20, body tied to its source in deep n-well
-* Its thermal noise, not its flicker, leads at OUT and falls with gm/ID, hence the width.
-* The 4 um channel keeps its output conductance, and so VDD's path to OUT, low.
+* follower, 40 uA at gm/ID 16, body tied to its source in deep n-well
+* Its channel's thermal noise, not its flicker, leads at OUT and falls as the device widens.
+* The 4 um channel keeps the output conductance, VDD's path to OUT, low (gm/gds 226).
 Xmf VDD IN OUT OUT sky130_fd_pr__nfet_01v8_lvt w=70 l=4 m=2 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
-* sink, 40 uA near gm/ID 10 over 0.15 V of degeneration
-* A strong-inversion sink over a resistor gives less current noise than a weak-inversion one.
+* sink, 40 uA at gm/ID 10 over 0.15 V of degeneration
+* Its current is set by the diode's excess gate voltage over the resistor, not by a ratio,
+* so the bias chain's noise reaches OUT divided by 1 + gm R. A strong-inversion sink over
+* the resistor gives less current noise than a weak-inversion one.
 Xms OUT ng ns VSS sky130_fd_pr__nfet_01v8 w=2.25 l=2 m=8 ad=0.65 as=0.65 pd=5.08 ps=5.08
 Xrs ns VSS VSS sky130_fd_pr__res_high_po w=2 l=22
 

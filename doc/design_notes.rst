@@ -531,3 +531,66 @@ it without a message, but the output behaved as a current source: the voltage
 contribution was dropped and a transient read 0 V. The model keeps every state
 on an internal node, adds the noise as a current into its own 1 Ohm node, and
 gives the output one voltage contribution.
+
+Bias noise at the buffer output
+-------------------------------
+
+The ADC samples OUT, and at tt the ENC read there was 566 e- against 386 e-
+at the shaper output (noise bench, CSA extracted). The sink was an unfiltered
+eight-fold copy of its diode, so the diode, its PMOS copy and the bias block's
+branch all reached OUT as current through the follower's 1/gm, over the
+follower's whole bandwidth. Of the 221 uV at OUT the diode gave 102 uV, the
+bias block's branch 65 uV, the sink 60 uV and the follower 56 uV.
+
+The sink's gate is now filtered (300 kOhm and 12 pF, a corner near 45 kHz),
+and the filter is bypassed while RST holds so that the sink starts with the
+bias. A filter alone leaves the flicker noise below its corner, which the bench
+integrates from 10 Hz. The sink therefore stands on 0.15 V of degeneration, and
+its current is set by the diode's excess gate voltage over the resistor rather
+than by a mirror ratio. Everything on the gate side then reaches the sink
+divided by 1 + gm R (about 2.5). The sink is in strong inversion, because over
+the resistor it then gives less current noise than a weak-inversion device, and
+its current moves from 32 uA at ss_cold to 47 uA at ff_hot.
+
+The follower's noise turned out to be thermal (55 of 56 uV at tt), with a
+power 1.5 times kT/C in the kit's model at 0.5 um. It falls as the device widens and its
+channel lengthens, so the follower is now 140 um by 4 um. The longer channel
+also lowers the path from VDD to OUT.
+
+.. list-table:: Noise at OUT, noise bench, CSA extracted
+   :header-rows: 1
+
+   * - Corner
+     - ENC at the shaper output (e-)
+     - ENC at OUT, before (e-)
+     - ENC at OUT, after (e-)
+     - Buffer's added noise, after (e-)
+   * - tt
+     - 386
+     - 566
+     - 403
+     - 119
+   * - ss_cold
+     - 352
+     - 539
+     - 370
+     - 114
+   * - ff_hot
+     - 426
+     - 582
+     - 442
+     - 118
+
+The follower's gain rose from 0.984 to 0.994 at tt, which moves the gain at
+OUT up by 0.95 % at every corner (2.4388 to 2.4619 mV/fC at tt, pulse bench).
+
+An nfet as a filter capacitor
+-----------------------------
+
+The first sink filter used two nfet_01v8 devices of 30 by 20 um as its
+capacitor, with source, drain and body on VSS and the gate at 0.82 V. The
+operating point reports 2.5 pF for each, but in a 1 MHz .ac at tt one device
+gives 21 fF, only its overlap capacitance, and the filter's corner came out near 2 MHz
+instead of 200 kHz. A pfet of the same form in accumulation (gate on the
+filtered node, n-well, source and drain on VSS) gives 7.9 fF/um2 in the same
+run, so the filter capacitor is such a pfet.

@@ -312,13 +312,14 @@ def noise(folder):
     for name, rms in group_shares(folder / "noise_out_shares.txt", inputs).items():
         emit(f"out_group_{name}_uv", rms * 1e6)
     power, _ = instance_powers(folder / "noise_out_shares.txt")
-    buffer_prefix = dict((name, prefix) for name, prefix, _ in NOISE_GROUPS)["buffer"]
+    buffer_prefix = next(prefix for name, prefix, _ in NOISE_GROUPS if name == "buffer")
     for instance, value in sorted(power.items(), key=lambda item: -item[1]):
         if instance.startswith(buffer_prefix):
             emit(f"out_buffer_{instance.removeprefix(buffer_prefix)}_uv", np.sqrt(value) * 1e6)
     for name, rms in generator_shares(folder / "noise_out_shares.txt"):
         emit(f"out_share_{name}_uv", rms * 1e6)
 
+    # ENC at OUT, and what the buffer and its load add to the shaper output's
     enc_at_out = measure.enc_electrons(out_rms, gain_out)
     emit("out_noise_uv", out_rms * 1e6)
     emit("enc_at_out_electrons", enc_at_out)

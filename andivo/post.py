@@ -28,6 +28,10 @@ CSA_OUT_RANGE = (0.3, 1.2)
 
 LEAKAGE_AMPS = 1e-9
 
+# Supply rejection, at these frequencies and in these two bands
+PSRR_FREQUENCIES = ((10e3, "10k"), (100e3, "100k"), (1e6, "1meg"), (5e6, "5meg"))
+PSRR_BANDS = (("psrr_low_db", ("10k", "100k")), ("psrr_high_db", ("1meg", "5meg")))
+
 # Noise groups, first match wins; the input device is every csa_amp device gated by IN
 INPUT_PATH = "xdut_xcsa_xamp_"
 NOISE_GROUPS = (
@@ -323,6 +327,27 @@ def wakeup(folder):
     emit("startup_us", max(settle) * 1e6)
 
 
+def psrr(folder):
+    """Rejection of the ripple on VDD at OUT, in dB, positive when OUT moves less than VDD."""
+    _, (rst, csa_out, out) = load(folder / "psrr_op.txt", 3)
+    check_level("CSA_OUT", float(csa_out[0]), CSA_OUT_RANGE)
+    check_level("OUT", float(out[0]), OUT_RANGE)
+    if float(rst[0]) > 0.1:
+        raise MeasurementError(f"RST idles at {float(rst[0]):.3g} V, so the channel was still held in reset")
+    frequency, (out_ripple, supply_ripple) = load(folder / "psrr_ac.txt", 2)
+    if np.any(out_ripple <= 0) or np.any(supply_ripple <= 0):
+        raise MeasurementError("a ripple magnitude is zero, so the rejection is unknown")
+    rejection_db = 20 * np.log10(supply_ripple / out_ripple)
+    values = {}
+    for at, label in PSRR_FREQUENCIES:
+        if not frequency[0] <= at <= frequency[-1]:
+            raise MeasurementError(f"the AC sweep does not reach {at:g} Hz")
+        values[label] = float(np.interp(np.log10(at), np.log10(frequency), rejection_db))
+        emit(f"psrr_{label}_db", values[label])
+    for name, labels in PSRR_BANDS:
+        emit(name, min(values[label] for label in labels))
+
+
 def xhigh_noise(folder):
     """Simulated noise density of each resistor against its 4kTR."""
     values = read_figures(folder / "run.log", ("xhigh_ohms", "high_ohms", "xhigh_density_v", "high_density_v"))
@@ -331,7 +356,8 @@ def xhigh_noise(folder):
     emit("high_noise_ratio", values["high_density_v"] / np.sqrt(four_kt * values["high_ohms"]))
 
 
-BENCHES = {"pulse": pulse, "linearity": linearity, "noise": noise, "wakeup": wakeup, "xhigh_noise": xhigh_noise}
+BENCHES = {"pulse": pulse, "linearity": linearity, "noise": noise, "wakeup": wakeup, "psrr": psrr,
+           "xhigh_noise": xhigh_noise}
 
 
 def main(argv):

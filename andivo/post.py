@@ -329,11 +329,12 @@ def wakeup(folder):
 
 def psrr(folder):
     """Rejection of the ripple on VDD at OUT, in dB, positive when OUT moves less than VDD."""
-    _, (rst, csa_out, out) = load(folder / "psrr_op.txt", 3)
+    _, (rst, bypass, csa_out, out) = load(folder / "psrr_op.txt", 4)
     check_level("CSA_OUT", float(csa_out[0]), CSA_OUT_RANGE)
     check_level("OUT", float(out[0]), OUT_RANGE)
-    if float(rst[0]) > 0.1:
-        raise MeasurementError(f"RST idles at {float(rst[0]):.3g} V, so the channel was still held in reset")
+    for name, level in (("RST", rst), ("the filter bypass", bypass)):
+        if float(level[0]) > 0.1:
+            raise MeasurementError(f"{name} idles at {float(level[0]):.3g} V, so the channel was not released")
     frequency, (out_ripple, supply_ripple) = load(folder / "psrr_ac.txt", 2)
     if np.any(out_ripple <= 0) or np.any(supply_ripple <= 0):
         raise MeasurementError("a ripple magnitude is zero, so the rejection is unknown")

@@ -28,14 +28,16 @@ optran 0 0 0 100n 200u 0
 * print the states that the AC run depends on
 op
 let rst_v = v(xdut.rst)
+let bypass_v = v(xdut.xbias.byp)
 let vref_v = v(xdut.vref)
 let csa_out_v = v(xdut.csa_out)
 let out_v = v(out)
 echo "rst_v = $&rst_v"
+echo "bypass_v = $&bypass_v"
 echo "vref_v = $&vref_v"
 echo "csa_out_v = $&csa_out_v"
 echo "out_v = $&out_v"
-wrdata psrr_op.txt v(xdut.rst) v(xdut.csa_out) v(out)
+wrdata psrr_op.txt v(xdut.rst) v(xdut.xbias.byp) v(xdut.csa_out) v(out)
 
 * response at OUT to the ripple
 ac dec 40 1k 10meg

@@ -10,11 +10,23 @@ XMsw IBIAS PDB nref VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XMref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMref_off nref PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* mirror gate filter, 8 MOhm and 24 pF (about 0.8 kHz), bypassed until BYP falls
+* The reference current follows VDD through the bench's resistor, and the buffer's sink turns
+* that ripple into OUT's, so the sinks see the diode's voltage through this low-pass.
+Xrg1 nref ng1 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrg2 ng1 ng2 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrg3 ng2 ng3 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrg4 ng3 ng4 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrg5 ng4 ng5 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrg6 ng5 ngate VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+XMcg VSS ngate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMgbyp ngate BYP nref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * block bias sinks, 10 uA at tt (ratio 1.08 to the diode)
-XMcsa IB_CSA nref VSS VSS sky130_fd_pr__nfet_01v8 w=21.6 l=4 ad=6.26 as=6.26 pd=43.78 ps=43.78
-XMpz IB_PZ nref VSS VSS sky130_fd_pr__nfet_01v8 w=21.6 l=4 ad=6.26 as=6.26 pd=43.78 ps=43.78
-XMsk IB_SK nref VSS VSS sky130_fd_pr__nfet_01v8 w=21.6 l=4 ad=6.26 as=6.26 pd=43.78 ps=43.78
-XMbuf IB_BUF nref VSS VSS sky130_fd_pr__nfet_01v8 w=21.6 l=4 ad=6.26 as=6.26 pd=43.78 ps=43.78
+XMcsa IB_CSA ngate VSS VSS sky130_fd_pr__nfet_01v8 w=21.6 l=4 ad=6.26 as=6.26 pd=43.78 ps=43.78
+XMpz IB_PZ ngate VSS VSS sky130_fd_pr__nfet_01v8 w=21.6 l=4 ad=6.26 as=6.26 pd=43.78 ps=43.78
+XMsk IB_SK ngate VSS VSS sky130_fd_pr__nfet_01v8 w=21.6 l=4 ad=6.26 as=6.26 pd=43.78 ps=43.78
+XMbuf IB_BUF ngate VSS VSS sky130_fd_pr__nfet_01v8 w=21.6 l=4 ad=6.26 as=6.26 pd=43.78 ps=43.78
 
 * timer current, 2.5 uA sink into a PMOS diode, 1:5 down to 0.5 uA
 XMtn tdiode nref VSS VSS sky130_fd_pr__nfet_01v8 w=5.4 l=4 ad=1.57 as=1.57 pd=11.38 ps=11.38
@@ -40,35 +52,76 @@ XMr1n RSTB sy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMr2p RST RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMr2n RST RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VREF divider, 15 of 19 units of 19 kOhm, opened by PD
+* VREF divider, 15 of 19 units of 4.9 kOhm, opened by PD
+* The 15 kOhm source charges VREF's capacitor within 1.6 us while the filter is bypassed.
 * The long switch keeps its off current low at ff and 85 C.
-XMvs vtop PD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xrt1 vtop vt1 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrt2 vt1 vt2 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrt3 vt2 vt3 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrt4 vt3 vdiv VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb1 vdiv vb1 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb2 vb1 vb2 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb3 vb2 vb3 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb4 vb3 vb4 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb5 vb4 vb5 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb6 vb5 vb6 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb7 vb6 vb7 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb8 vb7 vb8 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb9 vb8 vb9 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb10 vb9 vb10 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb11 vb10 vb11 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb12 vb11 vb12 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb13 vb12 vb13 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb14 vb13 vb14 VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
-Xrb15 vb14 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18.1
+XMvs vtop PD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xrt1 vtop vt1 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrt2 vt1 vt2 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrt3 vt2 vt3 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrt4 vt3 vdiv VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb1 vdiv vb1 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb2 vb1 vb2 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb3 vb2 vb3 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb4 vb3 vb4 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb5 vb4 vb5 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb6 vb5 vb6 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb7 vb6 vb7 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb8 vb7 vb8 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb9 vb8 vb9 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb10 vb9 vb10 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb11 vb10 vb11 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb12 vb11 vb12 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb13 vb12 vb13 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb14 vb13 vb14 VSS sky130_fd_pr__res_high_po w=1 l=14
+Xrb15 vb14 VSS VSS sky130_fd_pr__res_high_po w=1 l=14
 
-* VREF filter, 90 kOhm and 30 pF, bypassed while RST is high
+* VREF filter, 27 MOhm and 99 pF (60 Hz), bypassed until BYP falls
 * The bypass is a full transmission gate because VREF starts from VSS.
-Xrf vdiv VREF VSS sky130_fd_pr__res_high_po w=0.35 l=90
-Xcf VREF VSS sky130_fd_pr__cap_mim_m3_1 w=122 l=122
-XMbypp VREF RSTB vdiv VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbypn VREF RST vdiv VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrf1 vdiv vf1 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf2 vf1 vf2 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf3 vf2 vf3 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf4 vf3 vf4 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf5 vf4 vf5 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf6 vf5 vf6 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf7 vf6 vf7 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf8 vf7 vf8 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf9 vf8 vf9 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf10 vf9 vf10 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf11 vf10 vf11 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf12 vf11 vf12 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf13 vf12 vf13 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf14 vf13 vf14 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf15 vf14 vf15 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf16 vf15 vf16 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf17 vf16 vf17 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf18 vf17 vf18 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf19 vf18 vf19 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+Xrf20 vf19 VREF VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+XMcf VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=32 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMbypp VREF BYPB vdiv VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbypn VREF BYP vdiv VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bypass timer, about 0.12 uA into 2.8 pF, a little over twice the reset hold
+* BYP falls on its own edge, about 20 us after PD, because RST's fall leaves VREF's
+* capacitor millivolts short of the divider and the filter would hold that error for ms.
+XMbc bcap tdiode VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcb bcap VSS sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
+XMbcap_off bcap PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Schmitt trigger on the bypass ramp
+XMbp1 bp bcap VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbp2 by bcap bp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbp3 VSS by bp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbn1 bn bcap VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbn2 by bcap bn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbn3 VDD by bn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bypass drivers
+XMb1p BYPB by VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb1n BYPB by VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb2p BYP BYPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb2n BYP BYPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
 Cw_nref nref VSS 30f
@@ -77,4 +130,9 @@ Cw_sy sy VSS 3f
 Cw_rstb RSTB VSS 5f
 Cw_vdiv vdiv VSS 20f
 Cw_pdb PDB VSS 20f
+Cw_ngate ngate VSS 50f
+Cw_bcap bcap VSS 10f
+Cw_by by VSS 3f
+Cw_byp BYP VSS 10f
+Cw_bypb BYPB VSS 10f
 .ends bias

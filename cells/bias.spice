@@ -10,16 +10,20 @@ XMsw IBIAS PDB nref VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XMref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMref_off nref PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* mirror gate filter, 8 MOhm and 24 pF (about 0.8 kHz), bypassed until BYP falls
+* mirror gate filter, 8 MOhm and 24 pF, bypassed until BYP falls
 * The reference current follows VDD through the bench's resistor, and the buffer's sink turns
-* that ripple into OUT's, so the sinks see the diode's voltage through this low-pass.
+* that ripple into OUT's, so the sinks take the diode's voltage through a low-pass at 0.74 to
+* 0.92 kHz (ac scratch run at tt, ss_cold and ff_hot). The filter also cuts the diode's noise.
+* six units of 1.33 MOhm, the same unit as the VREF filter
 Xrg1 nref ng1 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
 Xrg2 ng1 ng2 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
 Xrg3 ng2 ng3 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
 Xrg4 ng3 ng4 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
 Xrg5 ng4 ng5 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
 Xrg6 ng5 ngate VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+* 22 pF of gate, in inversion because its gate sits at the diode's own VGS
 XMcg VSS ngate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* small switch for little charge on the 24 pF at release
 XMgbyp ngate BYP nref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * block bias sinks, 10 uA at tt (ratio 1.08 to the diode)
@@ -53,8 +57,9 @@ XMr2p RST RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 XMr2n RST RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VREF divider, 15 of 19 units of 4.9 kOhm, opened by PD
-* The 15 kOhm source charges VREF's capacitor within 1.6 us while the filter is bypassed.
-* The long switch keeps its off current low at ff and 85 C.
+* Its 15 kOhm source charges VREF's capacitor with a time constant near 1.6 us while the
+* filter is bypassed. Units 1 um wide hold the ratio to about 0.5 % sigma per unit.
+* wide switch for a drop under 5 mV at 19 uA, long for its off current at ff and 85 C
 XMvs vtop PD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xrt1 vtop vt1 VSS sky130_fd_pr__res_high_po w=1 l=14
 Xrt2 vt1 vt2 VSS sky130_fd_pr__res_high_po w=1 l=14
@@ -76,8 +81,10 @@ Xrb13 vb12 vb13 VSS sky130_fd_pr__res_high_po w=1 l=14
 Xrb14 vb13 vb14 VSS sky130_fd_pr__res_high_po w=1 l=14
 Xrb15 vb14 VSS VSS sky130_fd_pr__res_high_po w=1 l=14
 
-* VREF filter, 27 MOhm and 99 pF (60 Hz), bypassed until BYP falls
-* The bypass is a full transmission gate because VREF starts from VSS.
+* VREF filter, 27 MOhm and 99 pF, bypassed until BYP falls
+* The PZ stage passes VREF to the shaper at unity, so the corner sits at 55 to 65 Hz (ac
+* scratch run at tt, ss_cold and ff_hot), under 100 Hz with low passives.
+* twenty units of 1.33 MOhm, res_high_po for its modelled noise and temperature coefficient
 Xrf1 vdiv vf1 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
 Xrf2 vf1 vf2 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
 Xrf3 vf2 vf3 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
@@ -98,14 +105,20 @@ Xrf17 vf16 vf17 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
 Xrf18 vf17 vf18 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
 Xrf19 vf18 vf19 VSS sky130_fd_pr__res_high_po w=0.35 l=1340
 Xrf20 vf19 VREF VSS sky130_fd_pr__res_high_po w=0.35 l=1340
+* 99 pF of gate in strong inversion, a quarter of the area of MIM
 XMcf VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 m=32 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* full transmission gate, because VREF starts from VSS
 XMbypp VREF BYPB vdiv VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbypn VREF BYP vdiv VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* bypass timer, about 0.12 uA into 2.8 pF, a little over twice the reset hold
-* BYP falls on its own edge, about 20 us after PD, because RST's fall leaves VREF's
-* capacitor millivolts short of the divider and the filter would hold that error for ms.
+* bypass timer, about 0.12 uA into 2.8 pF
+* BYP falls on its own edge, 27 to 41 us after PD falls (wakeup scratch run at tt, ss_cold
+* and ff_hot), at least 16 of the bypass charging time constants. Never release the filter
+* with RST: the CSA's step as RST falls kicks VREF by millivolts, and the filter would hold
+* that error for milliseconds.
+* long copy of the timer diode, a twentieth of its current
 XMbc bcap tdiode VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half the reset timer's capacitor
 Xcb bcap VSS sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
 XMbcap_off bcap PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -531,3 +531,29 @@ it without a message, but the output behaved as a current source: the voltage
 contribution was dropped and a transient read 0 V. The model keeps every state
 on an internal node, adds the noise as a current into its own 1 Ohm node, and
 gives the output one voltage contribution.
+
+VREF filter bypass released with RST
+------------------------------------
+
+The first cut of the 60 Hz VREF filter took its bypass timer from a pfet_01v8
+copy of the timer diode 1 um wide and 4 um long, meant as a twentieth of the
+diode's current. Because of the narrow device's width effect it gave about
+0.3 uA, so the bypass ramp ran as fast as the reset ramp and BYP fell 0.35 us
+after RST at tt. The CSA's step when RST falls kicks VREF through the pzamp's
+input capacitance, and with the bypass already open the kick stayed on the
+99 pF: VREF was still 0.87 mV short of the divider 50 us after power-down
+release (wakeup scratch deck at tt), and the 2.7 ms filter would have held that
+error for milliseconds. The copy is now 10 um long, so BYP falls 32 us after
+the release at tt (27 us at ff_hot, 41 us at ss_cold). VREF then sits within
+5 uV of the divider at 50 us, and OUT lies within 0.5 mV of its settled
+operating point at the three corners.
+
+VREF fell with the stiffer divider
+----------------------------------
+
+The divider was cut from 19 units of 19 kOhm to 19 units of 4.9 kOhm, so that
+its 15 kOhm source charges the filter capacitor in about 1.6 us during the
+bypass. Its current rose to 19 uA, and the drop across the power-down switch
+(pfet_01v8, 10 um by 0.5 um) lowered VREF by 11.7 mV and OUT's baseline with
+it (psrr bench at tt). The switch is now 40 um wide, and VREF is back at
+1.417 V at tt.

@@ -114,8 +114,8 @@ XMbypn VREF BYP vdiv VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * bypass timer, about 0.12 uA into 2.8 pF
 * BYP falls on its own edge, 27 to 41 us after PD falls (wakeup scratch run at tt, ss_cold
 * and ff_hot), at least 16 of the bypass charging time constants. Never release the filter
-* with RST: the CSA's step as RST falls kicks VREF by millivolts, and the filter would hold
-* that error for milliseconds.
+* with RST: the channel's settling after RST disturbs VREF, and the filter would hold that
+* error for milliseconds.
 * long copy of the timer diode, a twentieth of its current
 XMbc bcap tdiode VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * half the reset timer's capacitor

@@ -539,10 +539,10 @@ The first cut of the 60 Hz VREF filter took its bypass timer from a pfet_01v8
 copy of the timer diode 1 um wide and 4 um long, meant as a twentieth of the
 diode's current. Because of the narrow device's width effect it gave about
 0.3 uA, so the bypass ramp ran as fast as the reset ramp and BYP fell 0.35 us
-after RST at tt. The CSA's step when RST falls kicks VREF through the pzamp's
-input capacitance, and with the bypass already open the kick stayed on the
-99 pF: VREF was still 0.87 mV short of the divider 50 us after power-down
-release (wakeup scratch deck at tt), and the 2.7 ms filter would have held that
+after RST at tt. VREF had reached the divider within 0.07 mV when RST fell,
+but the channel's settling after RST disturbs it, and with the bypass already
+open the disturbance stayed on the 99 pF: VREF was still 0.87 mV short of the
+divider 50 us after power-down release (wakeup scratch deck at tt), and the 2.7 ms filter would have held that
 error for milliseconds. The copy is now 10 um long, so BYP falls 32 us after
 the release at tt (27 us at ff_hot, 41 us at ss_cold). VREF then sits within
 5 uV of the divider at 50 us, and OUT lies within 0.5 mV of its settled

@@ -112,12 +112,14 @@ XMbypp VREF BYPB vdiv VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XMbypn VREF BYP vdiv VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bypass timer, about 0.12 uA into 2.8 pF
-* BYP falls on its own edge, 27 to 41 us after PD falls (wakeup scratch run at tt, ss_cold
+* BYP falls on its own edge, 28 to 38 us after PD falls (wakeup scratch run at tt, ss_cold
 * and ff_hot), at least 16 of the bypass charging time constants. Never release the filter
 * with RST: the channel's settling after RST disturbs VREF, and the filter would hold that
 * error for milliseconds.
-* long copy of the timer diode, a twentieth of its current
-XMbc bcap tdiode VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* copy of the timer diode 10 um long, as two 5 um devices in series, because the kit's ss
+* bins for a 1 um wide pfet_01v8 from 6 um long have a negative pclm
+XMbc1 bcap tdiode bcs VDD sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbc2 bcs tdiode VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * half the reset timer's capacitor
 Xcb bcap VSS sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
 XMbcap_off bcap PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -544,9 +544,17 @@ but the channel's settling after RST disturbs it, and with the bypass already
 open the disturbance stayed on the 99 pF: VREF was still 0.87 mV short of the
 divider 50 us after power-down release (wakeup scratch deck at tt), and the 2.7 ms filter would have held that
 error for milliseconds. The copy is now 10 um long, so BYP falls 32 us after
-the release at tt (27 us at ff_hot, 41 us at ss_cold). VREF then sits within
-5 uV of the divider at 50 us, and OUT lies within 0.5 mV of its settled
-operating point at the three corners.
+the release at tt (28 us at ff_hot, 38 us at ss_cold). VREF then sits within
+12 uV of the divider at 50 us, and OUT lies 0.05 mV from its settled operating
+point at the three corners (wakeup scratch deck against the psrr bench's
+operating point).
+
+A 1 um wide pfet_01v8 10 um long falls in a bin whose ss parameters have a
+negative pclm, from 6 um long. signoff runs ngspice with ``ng_nomodcheck``, so
+the bench ran without a message, and only a scratch deck without that setting
+stopped with a fatal model check at ss_cold. The copy is two 5 um devices in
+series, and the whole channel now passes ngspice's model check at tt, ss_cold
+and ff_hot.
 
 VREF fell with the stiffer divider
 ----------------------------------

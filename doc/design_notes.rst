@@ -618,3 +618,37 @@ gives 21 fF, only its overlap capacitance, and the filter's corner came out near
 instead of 200 kHz. A pfet of the same form in accumulation (gate on the
 filtered node, n-well, source and drain on VSS) gives 7.9 fF/um2 in the same
 run, so the filter capacitor is such a pfet.
+
+VREF filter bypass released with RST
+------------------------------------
+
+The first cut of the 60 Hz VREF filter took its bypass timer from a pfet_01v8
+copy of the timer diode 1 um wide and 4 um long, meant as a twentieth of the
+diode's current. Because of the narrow device's width effect it gave about
+0.3 uA, so the bypass ramp ran as fast as the reset ramp and BYP fell 0.35 us
+after RST at tt. VREF had reached the divider within 0.07 mV when RST fell,
+but the channel's settling after RST disturbs it, and with the bypass already
+open the disturbance stayed on the 99 pF: VREF was still 0.87 mV short of the
+divider 50 us after power-down release (wakeup scratch deck at tt), and the 2.7 ms filter would have held that
+error for milliseconds. The copy is now 10 um long, so BYP falls 32 us after
+the release at tt (28 us at ff_hot, 38 us at ss_cold). VREF then sits within
+12 uV of the divider at 50 us, and OUT lies 0.05 mV from its settled operating
+point at the three corners (wakeup scratch deck against the psrr bench's
+operating point).
+
+A 1 um wide pfet_01v8 10 um long falls in a bin whose ss parameters have a
+negative pclm, from 6 um long. signoff runs ngspice with ``ng_nomodcheck``, so
+the bench ran without a message, and only a scratch deck without that setting
+stopped with a fatal model check at ss_cold. The copy is two 5 um devices in
+series, and the whole channel now passes ngspice's model check at tt, ss_cold
+and ff_hot.
+
+VREF fell with the stiffer divider
+----------------------------------
+
+The divider was cut from 19 units of 19 kOhm to 19 units of 4.9 kOhm, so that
+its 15 kOhm source charges the filter capacitor in about 1.6 us during the
+bypass. Its current rose to 19 uA, and the drop across the power-down switch
+(pfet_01v8, 10 um by 0.5 um) lowered VREF by 11.7 mV and OUT's baseline with
+it (psrr bench at tt). The switch is now 40 um wide, and VREF is back at
+1.417 V at tt.

@@ -117,6 +117,10 @@ def pulse(folder):
     emit("gain_margin_high_pct", 100 * (1 - figures["gain_mv_per_fc"] / high))
     emit("baseline_drift_mv_per_us", drift * 1e-3)
 
+    # Take the gain at the shaper output too, ahead of the buffer
+    sk_time, (sk_out,) = load(folder / "pulse_sk.txt", 1)
+    emit("sk_gain_mv_per_fc", impulse_figures(sk_time, sk_out, PULSE_CHARGE)["gain_mv_per_fc"])
+
     base = measure.baseline(time, out, TRIANGLE_AT - 0.6e-6, TRIANGLE_AT - 0.05e-6)
     check_level("OUT", base, OUT_RANGE)
     t_peak, height = measure.peak(time, out, base, TRIANGLE_AT, TRIANGLE_AT + 2e-6)

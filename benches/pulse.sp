@@ -30,11 +30,12 @@ set num_threads=1
 * reltol 1e-5 they can fail into a 10 us transient that leaves the baseline drifting.
 optran 0 0 0 100n 200u 0
 option reltol=1e-5
-save v(out) v(xdut.rst) v(xdut.csa_out)
+save v(out) v(xdut.sk_out) v(xdut.rst) v(xdut.csa_out)
 
 * run both pulses in one transient so that the operating point is taken once
 tran 0.5n 8u 0 2n
 wrdata pulse_out.txt v(out)
+wrdata pulse_sk.txt v(xdut.sk_out)
 meas tran rst_v find v(xdut.rst) at=0.9u
 meas tran csa_out_v find v(xdut.csa_out) at=0.9u
 .endc

@@ -66,13 +66,51 @@ Cb_in IN VSS 448f
 * R_pz, one 416.5 kOhm unit across C_d
 XRPZ IN X VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
 
-* R_d = 9.1 kOhm for (R_d || R_pz) C_d = 150 ns, R2 = 1.76 R_d for 2.46 mV/fC at OUT
-XRD X SUM VSS sky130_fd_pr__res_high_po w=0.35 l=8.20
-XR2 OUT SUM VSS sky130_fd_pr__res_high_po w=0.35 l=15.1
+* R_d and R2 from one 3 x 7.15 um unit, 0.91 kOhm, so that their ratio is a count of units and
+* their mismatch stays near 0.2 %. R_d of 10 units for (R_d || R_pz) C_d = 150 ns.
+XRD1 X D1 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XRD2 D1 D2 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XRD3 D2 D3 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XRD4 D3 D4 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XRD5 D4 D5 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XRD6 D5 D6 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XRD7 D6 D7 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XRD8 D7 D8 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XRD9 D8 D9 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XRD10 D9 SUM VSS sky130_fd_pr__res_high_po w=3 l=7.15
+
+* R2 = 17 2/3 units for 2.46 mV/fC at OUT, two sections of three units in parallel at OUT
+* move the ratio in steps near 0.5 % (a section of 2, 3 or 4 units is 1/2, 1/3 or 1/4 of a unit)
+XR2_1a OUT F1 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_1b OUT F1 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_1c OUT F1 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_2a F1 F2 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_2b F1 F2 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_2c F1 F2 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_3 F2 F3 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_4 F3 F4 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_5 F4 F5 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_6 F5 F6 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_7 F6 F7 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_8 F7 F8 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_9 F8 F9 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_10 F9 F10 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_11 F10 F11 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_12 F11 F12 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_13 F12 F13 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_14 F13 F14 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_15 F14 F15 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_16 F15 F16 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_17 F16 F17 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_18 F17 F18 VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_19 F18 SUM VSS sky130_fd_pr__res_high_po w=3 l=7.15
 
 * wiring
+* SUM carries the route from the resistor array to the amplifier (about 50 um more than two strips
+* needed) and the fringe of the two units that end on it, which the kit's model leaves out (its body
+* capacitance is the area part alone, half at each end).
 Cw_x X VSS 50f
-Cw_sum SUM VSS 20f
+Cw_sum SUM VSS 27f
 .ends pznet
 
 .subckt pzgain IN OUT VREF PD PDB IBN VDD VSS

@@ -228,9 +228,11 @@ def test_pulse_bench_figures(tmp_path, capsys):
     scale = height * 2 / (430e-9 * np.exp(-np.pi / 2))
     out = out - scale * triangle(t - 5e-6, A, 430e-9)
     (tmp_path / "pulse_out.txt").write_text("".join(f"{x:.6e} {y:.9e}\n" for x, y in zip(t, out)))
+    (tmp_path / "pulse_sk.txt").write_text("".join(f"{x:.6e} {y + 0.1:.9e}\n" for x, y in zip(t, out)))
     pulse(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_mv_per_fc"]) == pytest.approx(2.46, rel=1e-3)
+    assert float(printed["sk_gain_mv_per_fc"]) == pytest.approx(2.46, rel=1e-3)
     peak = np.max(triangle(np.linspace(0, 2e-6, 20001), A, 430e-9))
     assert float(printed["triangle_peak_mv"]) == pytest.approx(1e3 * scale * peak, rel=1e-3)
 
@@ -258,6 +260,7 @@ def test_drifting_baseline_fails(tmp_path, capsys):
     out = out - height * 2 / (430e-9 * np.exp(-np.pi / 2)) * triangle(t - 5e-6, A, 430e-9)
     path = tmp_path / "pulse_out.txt"
     path.write_text("".join(f"{x:.6e} {y:.9e}\n" for x, y in zip(t, out)))
+    (tmp_path / "pulse_sk.txt").write_text(path.read_text())
     pulse(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert abs(float(printed["baseline_drift_mv_per_us"])) < 1e-6

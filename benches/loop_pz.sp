@@ -22,8 +22,8 @@ XAMP vref sum amp pd pdb ibn vdd 0 pzamp
 Vinj out amp dc 0 ac 0
 Iinj 0 out dc 0 ac 0
 
-* shaper input resistor to an AC ground at the baseline
-XRSK out sk 0 sky130_fd_pr__res_high_po w=0.35 l=14.1
+* shaper input resistor, sized as in the shaper, to an AC ground at the baseline
+XRSK out sk 0 sky130_fd_pr__res_high_po w=1 l=40.8
 VSK sk 0 {0.79*vdd+0.031}
 
 

@@ -66,8 +66,9 @@ Cb_in IN VSS 448f
 * R_pz, one 416.5 kOhm unit across C_d
 XRPZ IN X VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
 
-* R_d and R2 from one 3 x 7.15 um unit, 0.91 kOhm, so that their ratio is a count of units and
-* their mismatch stays near 0.2 %. R_d of 10 units for (R_d || R_pz) C_d = 150 ns.
+* R_d, 10 units for (R_d || R_pz) C_d = 150 ns
+* R_d and R2 share one 3 x 7.15 um unit (0.91 kOhm at tt), so that their ratio is a count of units.
+* Single 0.35 um strips gave the gain a 1 % sigma under mismatch, most of it from their contact heads.
 XRD1 X D1 VSS sky130_fd_pr__res_high_po w=3 l=7.15
 XRD2 D1 D2 VSS sky130_fd_pr__res_high_po w=3 l=7.15
 XRD3 D2 D3 VSS sky130_fd_pr__res_high_po w=3 l=7.15
@@ -79,8 +80,9 @@ XRD8 D7 D8 VSS sky130_fd_pr__res_high_po w=3 l=7.15
 XRD9 D8 D9 VSS sky130_fd_pr__res_high_po w=3 l=7.15
 XRD10 D9 SUM VSS sky130_fd_pr__res_high_po w=3 l=7.15
 
-* R2 = 17 2/3 units for 2.46 mV/fC at OUT, two sections of three units in parallel at OUT
-* move the ratio in steps near 0.5 % (a section of 2, 3 or 4 units is 1/2, 1/3 or 1/4 of a unit)
+* R2, 17 2/3 units (2.454 mV/fC at OUT, pulse bench at tt)
+* Trim the ratio at the two sections of three parallel units: two or four units in a section
+* move it by about 0.5 %.
 XR2_1a OUT F1 VSS sky130_fd_pr__res_high_po w=3 l=7.15
 XR2_1b OUT F1 VSS sky130_fd_pr__res_high_po w=3 l=7.15
 XR2_1c OUT F1 VSS sky130_fd_pr__res_high_po w=3 l=7.15

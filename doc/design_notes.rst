@@ -531,3 +531,50 @@ it without a message, but the output behaved as a current source: the voltage
 contribution was dropped and a transient read 0 V. The model keeps every state
 on an internal node, adds the noise as a current into its own 1 Ohm node, and
 gives the output one voltage contribution.
+
+Gain spread of the narrow gain resistors
+----------------------------------------
+
+R_d and R2 were first single res_high_po strips 0.35 um wide (8.2 and 15.1 um
+long). Under mismatch the gain then spread with a sigma of 1.06 %, and at
+ss_cold four of the pulse bench's 20 samples lay under the 2.125 mV/fC limit
+(2.090 to 2.179 mV/fC, extracted CSA, the other blocks schematic). In such a
+strip the contact head (0.72 kOhm, with 10.6 % mismatch) and the body (1.2 %
+for R_d) both count, and a narrow strip also moves with the etch bias, which
+widened the gain's spread across the corners.
+
+To find the spread's sources, the mismatch of one group of devices at a time
+was run on 12 of the same samples at ss_cold. The kit draws every device's
+mismatch scaled by the parameter MC_MM_SWITCH, and ngspice resolves it through
+the instance hierarchy, so the scratch decks set it to zero at the top level
+and back to one inside the subcircuits of the group under test, or inside a
+one-device wrapper for single elements. With every group frozen the gain is
+the nominal one, and the groups' variances add up to about the full spread
+(1.12 % against 0.98 % on these samples).
+
+=======================  ======================
+Group                    Gain sigma at ss_cold
+=======================  ======================
+R_d and R2               0.97 %
+pzamp and SK opamp       0.52 %
+Sallen-Key network       0.16 %
+CSA amplifier            0.04 %
+CSA feedback (Rf, Cf)    0.03 %
+R_pz and C_d             0.01 %
+buffer and bias          0.01 %
+all devices              0.98 %
+=======================  ======================
+
+The opamps' share comes mostly from one sample, whose gain their mismatch
+alone moves by +1.6 % (pzamp +1.0 % and SK opamp +0.6 %). Without that sample
+they give 0.25 %.
+
+R_d and R2 are now built from one 3 um by 7.15 um unit (0.91 kOhm at tt): R_d
+is 10 units in series and R2 is 17 units in series with two sections of three
+units in parallel, so their ratio is a count of units and moves in steps of
+about 0.5 % when a section changes from three to two or four units. With 20
+samples at each corner (pulse bench) the gain's sigma is 0.22 % at tt, 0.24 % at ss_cold and 0.25 % at
+ff_hot. Both resistors now track across the corners, so the corners' ratio
+moved from 0.765 to 0.793 and the same count leaves 3.4 % of margin at ss_cold
+and 3.6 % at ff_hot. The units' body capacitance cost the PZ loop 3 to 6 deg of
+phase margin (47.6 deg at the worst crossing, ss_cold with low R and C).

@@ -67,45 +67,46 @@ Cb_in IN VSS 448f
 XRPZ IN X VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
 
 * R_d, 10 units for (R_d || R_pz) C_d = 150 ns
-* R_d and R2 share one 3 x 7.15 um unit (0.91 kOhm at tt), so that their ratio is a count of units.
-* Single 0.35 um strips gave the gain a 1 % sigma under mismatch, most of it from their contact heads.
-XRD1 X D1 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XRD2 D1 D2 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XRD3 D2 D3 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XRD4 D3 D4 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XRD5 D4 D5 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XRD6 D5 D6 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XRD7 D6 D7 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XRD8 D7 D8 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XRD9 D8 D9 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XRD10 D9 SUM VSS sky130_fd_pr__res_high_po w=3 l=7.15
+* R_d and R2 share one unit of 2.85 x 6.75 um (0.91 kOhm at tt), so that their ratio is a count
+* of units. Single 0.35 um strips gave the gain a 1 % sigma under mismatch, most of it from their
+* contact heads. The width is one of the kit's fixed res_high_po widths.
+XRD1 X D1 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XRD2 D1 D2 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XRD3 D2 D3 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XRD4 D3 D4 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XRD5 D4 D5 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XRD6 D5 D6 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XRD7 D6 D7 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XRD8 D7 D8 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XRD9 D8 D9 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XRD10 D9 SUM VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
 
 * R2, 17 2/3 units (2.454 mV/fC at OUT, pulse bench at tt)
 * Trim the ratio at the two sections of three parallel units: two or four units in a section
 * move it by about 0.5 %.
-XR2_1a OUT F1 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_1b OUT F1 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_1c OUT F1 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_2a F1 F2 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_2b F1 F2 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_2c F1 F2 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_3 F2 F3 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_4 F3 F4 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_5 F4 F5 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_6 F5 F6 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_7 F6 F7 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_8 F7 F8 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_9 F8 F9 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_10 F9 F10 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_11 F10 F11 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_12 F11 F12 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_13 F12 F13 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_14 F13 F14 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_15 F14 F15 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_16 F15 F16 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_17 F16 F17 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_18 F17 F18 VSS sky130_fd_pr__res_high_po w=3 l=7.15
-XR2_19 F18 SUM VSS sky130_fd_pr__res_high_po w=3 l=7.15
+XR2_1a OUT F1 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_1b OUT F1 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_1c OUT F1 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_2a F1 F2 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_2b F1 F2 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_2c F1 F2 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_3 F2 F3 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_4 F3 F4 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_5 F4 F5 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_6 F5 F6 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_7 F6 F7 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_8 F7 F8 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_9 F8 F9 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_10 F9 F10 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_11 F10 F11 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_12 F11 F12 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_13 F12 F13 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_14 F13 F14 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_15 F14 F15 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_16 F15 F16 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_17 F16 F17 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_18 F17 F18 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_19 F18 SUM VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
 
 * wiring
 * SUM carries the route from the resistor array to the amplifier (about 50 um more than two strips

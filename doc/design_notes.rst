@@ -569,12 +569,20 @@ The opamps' share comes mostly from one sample, whose gain their mismatch
 alone moves by +1.6 % (pzamp +1.0 % and SK opamp +0.6 %). Without that sample
 they give 0.25 %.
 
-R_d and R2 are now built from one 3 um by 7.15 um unit (0.91 kOhm at tt): R_d
-is 10 units in series and R2 is 17 units in series with two sections of three
-units in parallel, so their ratio is a count of units and moves in steps of
-about 0.5 % when a section changes from three to two or four units. With 20
-samples at each corner (pulse bench) the gain's sigma is 0.22 % at tt, 0.24 % at ss_cold and 0.25 % at
-ff_hot. Both resistors now track across the corners, so the corners' ratio
-moved from 0.765 to 0.793 and the same count leaves 3.4 % of margin at ss_cold
-and 3.6 % at ff_hot. The units' body capacitance cost the PZ loop 3 to 6 deg of
-phase margin (47.6 deg at the worst crossing, ss_cold with low R and C).
+R_d and R2 are now built from one res_high_po unit of 2.85 um by 6.75 um
+(0.91 kOhm at tt). R_d is 10 units in series and R2 is 17 units in series with
+two sections of three units in parallel, so their ratio is a count of units and
+moves in steps of about 0.5 % when a section changes from three to two or four
+units. With 20 samples at each corner (pulse bench) the gain's sigma is
+0.22 % at tt, 0.25 % at ss_cold and 0.25 % at ff_hot, and the samples span
+2.192 to 2.209 mV/fC at ss_cold and 2.763 to 2.788 mV/fC at ff_hot. The group
+runs with a first unit 3 um wide gave R_d and R2 0.13 %, the opamps 0.18 % and
+the Sallen-Key network 0.08 % at ss_cold. Both resistors now track across the corners, so the
+ratio of the corners' gains moved from 0.765 to 0.793, and the same count
+leaves 3.5 % of margin at both ss_cold and ff_hot. The units' body capacitance
+cost the PZ loop 2 to 5 deg of phase margin (``loop_pz``), which leaves 52.1 deg
+at ff_hot and 47.8 deg at the worst crossing (ss_cold with low R and C).
+
+Note that the same samples take the shape error at ff_hot up to 3.10 % (3.19 %
+with the narrow strips), over the 3 % of the function row, which is judged at
+the corners without mismatch and passes there at 2.68 %.

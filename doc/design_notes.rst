@@ -652,3 +652,58 @@ bypass. Its current rose to 19 uA, and the drop across the power-down switch
 (pfet_01v8, 10 um by 0.5 um) lowered VREF by 11.7 mV and OUT's baseline with
 it (psrr bench at tt). The switch is now 40 um wide, and VREF is back at
 1.417 V at tt.
+
+Gain spread of the narrow gain resistors
+----------------------------------------
+
+R_d and R2 were first single res_high_po strips 0.35 um wide (8.2 and 15.1 um
+long). Under mismatch the gain then spread with a sigma of 1.06 %, and at
+ss_cold four of the pulse bench's 20 samples lay under the 2.125 mV/fC limit
+(2.090 to 2.179 mV/fC, extracted CSA, the other blocks schematic). In such a
+strip the contact head (0.72 kOhm, with 10.6 % mismatch) and the body (1.2 %
+for R_d) both count, and a narrow strip also moves with the etch bias, which
+widened the gain's spread across the corners.
+
+To find the spread's sources, the mismatch of one group of devices at a time
+was run on 12 of the same samples at ss_cold. The kit draws every device's
+mismatch scaled by the parameter MC_MM_SWITCH, and ngspice resolves it through
+the instance hierarchy, so the scratch decks set it to zero at the top level
+and back to one inside the subcircuits of the group under test, or inside a
+one-device wrapper for single elements. With every group frozen the gain is
+the nominal one, and the groups' variances add up to about the full spread
+(1.12 % against 0.98 % on these samples).
+
+=======================  ======================
+Group                    Gain sigma at ss_cold
+=======================  ======================
+R_d and R2               0.97 %
+pzamp and SK opamp       0.52 %
+Sallen-Key network       0.16 %
+CSA amplifier            0.04 %
+CSA feedback (Rf, Cf)    0.03 %
+R_pz and C_d             0.01 %
+buffer and bias          0.01 %
+all devices              0.98 %
+=======================  ======================
+
+The opamps' share comes mostly from one sample, whose gain their mismatch
+alone moves by +1.6 % (pzamp +1.0 % and SK opamp +0.6 %). Without that sample
+they give 0.25 %.
+
+R_d and R2 are now built from one res_high_po unit of 2.85 um by 6.75 um
+(0.91 kOhm at tt). R_d is 10 units in series and R2 is 17 units in series with
+two sections of three units in parallel, so their ratio is a count of units and
+moves in steps of about 0.5 % when a section changes from three to two or four
+units. With 20 samples at each corner (pulse bench) the gain's sigma is
+0.22 % at tt, 0.25 % at ss_cold and 0.25 % at ff_hot, and the samples span
+2.192 to 2.209 mV/fC at ss_cold and 2.763 to 2.788 mV/fC at ff_hot. The group
+runs with a first unit 3 um wide gave R_d and R2 0.13 %, the opamps 0.18 % and
+the Sallen-Key network 0.08 % at ss_cold. Both resistors now track across the corners, so the
+ratio of the corners' gains moved from 0.765 to 0.793, and the same count
+leaves 3.5 % of margin at both ss_cold and ff_hot. The units' body capacitance
+cost the PZ loop 2 to 5 deg of phase margin (``loop_pz``), which leaves 52.1 deg
+at ff_hot and 47.8 deg at the worst crossing (ss_cold with low R and C).
+
+Note that the same samples take the shape error at ff_hot up to 3.10 % (3.19 %
+with the narrow strips), over the 3 % of the function row, which is judged at
+the corners without mismatch and passes there at 2.68 %.

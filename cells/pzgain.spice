@@ -81,15 +81,17 @@ XRD8 D7 D8 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
 XRD9 D8 D9 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
 XRD10 D9 SUM VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
 
-* R2, 17 2/3 units (2.454 mV/fC at OUT, pulse bench at tt)
-* Trim the ratio at the two sections of three parallel units: two or four units in a section
+* R2, 17 1/2 units, for equal gain margins at ss_cold and ff_hot with the buffer's gain of 0.994
+* Trim the ratio at the two sections of four parallel units: three or five units in a section
 * move it by about 0.5 %.
 XR2_1a OUT F1 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
 XR2_1b OUT F1 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
 XR2_1c OUT F1 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_1d OUT F1 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
 XR2_2a F1 F2 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
 XR2_2b F1 F2 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
 XR2_2c F1 F2 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
+XR2_2d F1 F2 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
 XR2_3 F2 F3 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
 XR2_4 F3 F4 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75
 XR2_5 F4 F5 VSS sky130_fd_pr__res_high_po w=2.85 l=6.75

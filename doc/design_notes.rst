@@ -707,3 +707,17 @@ at ff_hot and 47.8 deg at the worst crossing (ss_cold with low R and C).
 Note that the same samples take the shape error at ff_hot up to 3.10 % (3.19 %
 with the narrow strips), over the 3 % of the function row, which is judged at
 the corners without mismatch and passes there at 2.68 %.
+
+VREF's settled value under the simulator's shunts
+-------------------------------------------------
+
+Once the wakeup bench took its final value from a 200 ms continuation of the
+powered channel, OUT lay 0.86 to 0.88 mV above that value 50 us after
+power-down release at all three corners, with VREF 0.84 mV above its own and
+falling with the filter's 2.7 ms time constant. The divider itself does not
+move. Every node carries the 1 TOhm shunt to VSS that the configuration sets
+for convergence, and the 27 MOhm filter string has about sixty nodes, so their
+shunt currents (about 80 pA in all) drop about 0.8 mV along the string. A real
+leakage of that size into VREF would do the same, which is why the bench
+reports OUT's distance from the settled value at 50 us (``out_error_50us_mv``)
+beside the wake-up time. The offset stays inside the wake-up row's 2 mV band.

@@ -652,3 +652,106 @@ bypass. Its current rose to 19 uA, and the drop across the power-down switch
 (pfet_01v8, 10 um by 0.5 um) lowered VREF by 11.7 mV and OUT's baseline with
 it (psrr bench at tt). The switch is now 40 um wide, and VREF is back at
 1.417 V at tt.
+
+Charge amplifier supply path
+----------------------------
+
+The charge amplifier's own path from VDD to OUT was measured with the charge
+amplifier on a rippled supply and every other block on a clean one (10 mV of
+ripple, same operating point as the psrr bench). The path has two parts, and
+the loop can reduce neither of them.
+
+The first part comes from the Miller capacitor. The output PMOS (XM6) has its
+source on VDD, so its gate v1 must follow VDD to hold the output current, and
+it does, within 0.07 mV at 100 kHz and 0.4 mV at 5 MHz (schematic, tt). Cc
+ties v1 to OUT, which the loop holds still, so a current of 2 pi f Cc v_VDD
+flows through Cc, and only the input device can supply it. This takes an input
+error of 2 pi f Cc v_VDD / gm1 (gm1 is 14 mS), and CSA_OUT carries that error
+times the noise gain (C_det + C_in + Cf) / Cf, about 50. The estimate is
+0.36 mV at 1 MHz and 1.8 mV at 5 MHz, against 0.48 and 2.3 mV simulated. An
+input-referred error is not reduced by loop gain, so this part rises by
+20 dB a decade above the feedback corner near 20 kHz. A capacitor from v1 to
+VDD cannot help, because v1 already follows VDD. An ideal current of
+2 pi f (1.6 pF) v_VDD into v1 takes CSA_OUT at 5 MHz from 2.28 to 0.16 mV and
+OUT at 1 MHz from 0.56 to 0.15 mV, which confirms the mechanism.
+
+The second part comes through the input drain. The fold node follows VDD (8.6
+of 10 mV), because the fold cascode's gate filter returns to VDD. The cascode
+gate vcn moves by 0.11 to 0.16 mV, which fits XM2's gate-drain capacitance
+against the 12 pF filter (plus about 1.4 fF of wiring from VDD in the
+extracted netlist), and the input drain d1 follows by 0.16 to 0.25 mV for
+10 mV at the three corners. The input
+device's gate-drain capacitance (0.82 pF in .ac at the tt operating point)
+carries this into IN, where it acts as signal charge. The loop holds IN and
+moves OUT by Cgd1 / Cf times v_d1, flat from about 20 kHz to 5 MHz. At ff_hot
+CSA_OUT moves 0.66 mV at 100 kHz (0.54 mV estimated) while IN moves
+0.0013 mV, and this part sets
+the charge amplifier's 0.09 mV at OUT at 100 kHz. In the extracted netlist it
+also dominates at 1 MHz at tt and ff_hot. Returning the cascode gate filter
+to VSS keeps the fold node still, but then the fold source (66 units, 660 uA)
+sees the full ripple from drain to source, and the path grows about 30 times
+(4.1 mV at CSA_OUT at 100 kHz, schematic, tt).
+
+A copy of Cc from VDD into the source of the v1 mirror device (msrc2) supplies
+the Miller current without an input error, because current into that source
+passes through XMm2 into v1. The capacitor alone bypasses the mirror's
+degeneration near crossover, which rose to 90 MHz with 17 deg of phase margin
+at ss_cold (2 pF, schematic). With a copy of Rm2 (6.25 kOhm) in series the margin was 60.0 to
+62.3 deg at the three corners (loop_csa, CSA extracted), and the drawn block
+passed its sign-off. The feed cuts the first part but not the second, as the
+table shows.
+
+.. list-table:: Charge amplifier's path at OUT in mV for 10 mV on VDD, 10 kHz / 100 kHz / 1 MHz / 5 MHz
+   :header-rows: 1
+
+   * - Corner
+     - Schematic
+     - Schematic with feed
+     - Extracted
+     - Extracted with feed
+   * - tt
+     - 0.009 / 0.025 / 0.562 / 0.204
+     - 0.009 / 0.025 / 0.195 / 0.063
+     - 0.009 / 0.027 / 0.665 / 0.227
+     - 0.009 / 0.032 / 0.630 / 0.104
+   * - ss_cold
+     - 0.034 / 0.028 / 0.600 / 0.122
+     - 0.034 / 0.032 / 0.165 / 0.032
+     - 0.034 / 0.038 / 0.474 / 0.132
+     - 0.035 / 0.045 / 0.312 / 0.049
+   * - ff_hot
+     - 0.009 / 0.086 / 0.846 / 0.366
+     - 0.009 / 0.086 / 0.694 / 0.162
+     - 0.010 / 0.090 / 1.086 / 0.427
+     - 0.010 / 0.093 / 1.094 / 0.248
+
+At the channel the feed made the psrr bench worse at 1 MHz, because the
+charge amplifier's path and the Sallen-Key opamp's path (0.70 mV at 1 MHz at
+tt, supply split before the buffer change) partly cancel, and the feed turns
+the phase of the first. The feed is therefore not in the circuit. It can only
+be judged once the opamp's path is cut, and the input-drain part still leaves
+the charge amplifier above 0.3 mV at 1 MHz at tt and ff_hot.
+
+.. list-table:: psrr bench in dB, CSA extracted, 10 kHz / 100 kHz / 1 MHz / 5 MHz
+   :header-rows: 1
+
+   * - Corner
+     - Circuit as drawn
+     - With the feed
+   * - tt
+     - 69.7 / 40.7 / 23.4 / 18.7
+     - 69.8 / 40.6 / 19.4 / 19.5
+   * - ss_cold
+     - 49.1 / 45.6 / 26.2 / 19.2
+     - 49.1 / 44.9 / 20.0 / 19.8
+   * - ff_hot
+     - 65.0 / 36.4 / 18.4 / 17.5
+     - 64.8 / 36.3 / 16.9 / 18.8
+
+Two other cuts failed. Taking Cc to msrc2 in place of v1 (current-buffer
+compensation in this topology) left the loop unstable, with crossover at
+133 MHz and -76 deg of margin (loop_csa, schematic, tt). Feeding XM5's gate
+from IBN through an RC to VSS, so that the first stage load pushes v1 with
+VDD, carried IBN's own 0.58 mV of flat supply error into v1 and doubled the
+path at 100 kHz, and the same RC on pgf loads the 12 pF filter and moves the
+fold source.

@@ -728,7 +728,10 @@ table shows.
 At the channel the feed made the psrr bench worse at 1 MHz, because the
 charge amplifier's path and the Sallen-Key opamp's path (0.70 mV at 1 MHz at
 tt, supply split before the buffer change) partly cancel, and the feed turns
-the phase of the first. The feed is therefore not in the circuit. It can only
+the phase of the first. With the charge amplifier on a clean supply and every
+other block rippled, OUT carries 0.79 mV at 1 MHz and 1.12 mV at 5 MHz at tt
+(CSA extracted), so the channel cannot pass 22.1 and 19.0 dB there until the
+other paths are cut. The feed is therefore not in the circuit. It can only
 be judged once the opamp's path is cut, and the input-drain part still leaves
 the charge amplifier above 0.3 mV at 1 MHz at tt and ff_hot.
 

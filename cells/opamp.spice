@@ -24,8 +24,8 @@ Xnc vbc nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 p
 * filter, 2 pF to VDD with the 158 kOhm for a corner near 500 kHz
 Xcc_vbc vbc VDD sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* output source gate bias, 2.5 uA into a diode at a tenth of the source
-Xng pgd nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* output source gate bias, 4 uA into a diode at a tenth of the source
+Xng pgd nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
 Xpg pgd pgd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail gate filter, 1 MOhm and 5 pF to VSS
@@ -56,7 +56,9 @@ Xp6 x1 vbc fb VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 m=3 ad=2.175 as=2.175 pd=1
 Xn7 nm nm VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xn8 x1 nm VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* class-AB output, 25 uA standing
+* class-AB output, 40 uA standing
+* Above the loop's bandwidth only the driver holds OUT, because the source follows y and not
+* x1. At 25 uA the shaped noise of every block rose, so the stage runs at 40 uA.
 * nmos driver, gm/ID 18
 Xn9 OUT x1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=1 m=5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 * pmos source, 12.5 times its gate diode
@@ -64,7 +66,7 @@ Xp10 OUT pg VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 m=5 ad=1.45 as=1.45 pd=10.58
 
 * source gate drive
 * pg rests at the diode level through 1 MOhm and follows y through 1 pF, so the source's
-* current grows when the output must rise faster than 25 uA allows. y hangs from VDD and
+* current grows when the output must rise faster than 40 uA allows. y hangs from VDD and
 * carries a copy of the fold mirror's current, which rises with the same error that pulls
 * x1 down. Coupling pg from x1 instead left the source's VSG open to the supply ripple above
 * the 80 kHz gate corner, and the loop has too little gain at 1 to 5 MHz to cancel it.
@@ -75,10 +77,10 @@ Xcg pg y sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * fold mirror copy, half of Xn7 at its gm/ID 4.5
 Xny y nm VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* y load, 37 kOhm and 2 pF to VDD
-* The 75 ns corner keeps y on VDD through the ripple band while passing the shaper's edges.
+* y load, 37 kOhm and 4 pF to VDD
+* The 150 ns corner keeps y on VDD through the ripple band while passing the shaper's edges.
 Xry VDD y VSS sky130_fd_pr__res_high_po w=0.35 l=38
-Xcy y VDD sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+Xcy y VDD sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * y offset source, two fold source fingers, 10 uA
 * It carries most of Xny's standing current, so the resistor drops only about 0.15 V and y

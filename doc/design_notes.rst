@@ -652,3 +652,69 @@ bypass. Its current rose to 19 uA, and the drop across the power-down switch
 (pfet_01v8, 10 um by 0.5 um) lowered VREF by 11.7 mV and OUT's baseline with
 it (psrr bench at tt). The switch is now 40 um wide, and VREF is back at
 1.417 V at tt.
+
+Supply ripple through the shaper opamp's output source
+------------------------------------------------------
+
+The class-AB source of the shaper opamp (Xp10) had its gate on a diode through
+1 MOhm and on x1 through 2 pF. Above the 80 kHz corner of that network the gate
+followed x1 and not VDD, so ripple on VDD appeared in full as the source's VSG.
+The loop answered by moving x1 (4.2 mV for 10 mV of ripple at 1 MHz), but its
+gain from OUT to x1 is only about 6 at 1 MHz and 4 at 5 MHz, set first by the
+16 pF compensation capacitor and then by its nulling resistor, and the
+Sallen-Key network returns part of OUT to the noninverting input. In a scratch
+deck with every block on its own supply, the opamp's ripple reached OUT at
+0.70 mV at 1 MHz and 1.08 mV at 5 MHz for 10 mV at tt, and tying the gate to
+VDD with 1 nF removed the path.
+
+The gate now follows a node (y) that hangs from VDD through 37 kOhm and 4 pF
+and carries a copy of the fold mirror's current. That current rises with the
+same error that pulls x1 down, so the source still grows when the output must
+rise fast, and its VSG no longer sees the ripple. The opamp's own path is now
+0.14 mV at 1 MHz and 0.15 mV at 5 MHz at tt (same scratch deck). Five faults
+were met on the way:
+
+- A pfet diode as the load of y put the copy's drain at 0.6 V, in triode, and y
+  followed VDD by only 90 %. The load is a resistor.
+- With the resistor alone y stood 0.5 V below VDD and rose by all of that while
+  the output sank, so the source was cut off at the turnaround of a 160 fC
+  impulse and the output slewed. The source margin fell from 2.57 to 1.64 at tt
+  (linearity bench). Two fold source fingers now carry 10 uA of the copy's
+  14 uA, so y rises by 0.17 V at most.
+- The copy also takes the tail's common-mode noise, which the fold mirror
+  cancels at x1. The tail copies the nmos bias diode 18 times, and the diode's
+  noise raised the opamp's noise group from 98.1 to 139.9 e- at ff_hot (noise
+  bench). The tail gate is filtered by 1 MOhm and 5 pF.
+- The filter also removed a cancellation. Before it, the tail and the fold
+  sources both copied the bias current with its ripple, and the fold mirror's
+  current took only their difference. With a quiet tail the copy carries the
+  fold sources' ripple alone, and the opamp's own path rose from 0.12 and
+  0.07 mV to 0.14 and 0.16 mV at 1 and 5 MHz (split supply scratch deck at tt).
+- Without the source on x1, only the driver holds OUT above the loop's
+  bandwidth. At 25 uA standing, every block's noise group rose, and the ENC at
+  ff_hot went from 425.0 to 439.4 e- (noise bench, y filter at 4 pF), while the
+  source margin at ff_hot fell to 1.18. The output stage now stands at 40 uA,
+  and the ENC is back at 425.1 e-.
+
+The opamp's noise group is 102.8 e- at ff_hot against 98.1 e- before, because
+the copy's own devices and the tail's noise reach the source's gate. The
+other groups fell by about as much, so the total is unchanged.
+
+The supply rejection bench, with the CSA extracted and the other blocks on
+their schematics, gives the following in dB at 10 kHz, 100 kHz, 1 MHz and
+5 MHz. The 1 MHz figure is now set by the CSA's own path, and the rows
+``psrr_high`` at every corner and ``psrr_low`` at ff_hot are still missed.
+
+=========  ==========================  ==========================
+Corner     Gate on x1                  Gate on y
+=========  ==========================  ==========================
+tt         69.7 / 40.7 / 23.4 / 18.7   70.6 / 42.5 / 23.2 / 29.7
+ss_cold    49.1 / 45.6 / 26.2 / 19.2   49.3 / 51.9 / 29.1 / 31.3
+ff_hot     65.0 / 36.4 / 18.4 / 17.5   65.4 / 37.4 / 18.5 / 26.5
+=========  ==========================  ==========================
+
+The shaper loop's phase margin is 83, 84 and 80 deg at tt, ss_cold and ff_hot
+(loop_sk bench), against about 90 deg before.
+The lowest source and slew margins of the shaper opamp are 1.87 and 1.60 at
+ff_hot (160 fC impulse, linearity bench), against 1.81 and 1.52 before. The
+active power is 2.16 mW at tt (supply bench).

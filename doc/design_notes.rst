@@ -714,7 +714,9 @@ ff_hot     65.0 / 36.4 / 18.4 / 17.5   65.4 / 37.4 / 18.5 / 26.5
 =========  ==========================  ==========================
 
 The shaper loop's phase margin is 83, 84 and 80 deg at tt, ss_cold and ff_hot
-(loop_sk bench), against about 90 deg before.
-The lowest source and slew margins of the shaper opamp are 1.87 and 1.60 at
+(loop_sk bench), against about 90 deg before. The lowest source and slew margins of the shaper opamp are 1.87 and 1.60 at
 ff_hot (160 fC impulse, linearity bench), against 1.81 and 1.52 before. The
-active power is 2.16 mW at tt (supply bench).
+active power is 2.16 mW at tt (supply bench). At the crossing of ss, -40 C,
+1.71 V and low passives, the first-stage slew margin rose from 1.27 to 1.32,
+and the source margin fell from 1.74 to 1.31, close to its 1.3 (linearity
+bench on the crossings configuration).

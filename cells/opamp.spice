@@ -59,7 +59,7 @@ Xn8 x1 nm VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12
 * class-AB output, 40 uA standing
 * Above the loop's bandwidth only the driver holds OUT, because the source follows y and not
 * x1. At 25 uA the shaped noise of every block rose, so the stage runs at 40 uA.
-* nmos driver, gm/ID 18
+* nmos driver
 Xn9 OUT x1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=1 m=5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 * pmos source, 12.5 times its gate diode
 Xp10 OUT pg VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58

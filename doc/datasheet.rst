@@ -72,15 +72,17 @@ Operation
 
 Hold PD low for normal operation. The channel's baseline at OUT settles within
 the wake-up time after PD falls, and needs no trim or calibration. The
-conversion gain is about 2.44 mV/fC at tt. A charge Q gives a pulse of
-height 2.44 mV/fC x Q at OUT, whose peak comes 240 to 340 ns after the charge
+conversion gain is about 2.45 mV/fC at tt. A charge Q gives a pulse of
+height 2.45 mV/fC x Q at OUT, whose peak comes 230 to 340 ns after the charge
 depending on the corner. The pulse stays linear up to 160 fC.
 
 When PD rises, every mirror and output gate is pulled to its off rail, the IBIAS
 path and the VREF divider open, IN is clamped to VSS and the reset switch
-closes. When PD falls, the bias starts within 8 us, and the reset timer holds
-the charge amplifier as a follower for about 10 us while IN settles at its
-operating point.
+closes. When PD falls, the bias starts within 9 us, and the reset timer holds
+the charge amplifier as a follower for 11 to 15 us while IN settles at its
+operating point. VREF's 60 Hz filter and the block mirror gate's filter are
+bypassed until a second timer's edge, 28 to 38 us after PD falls, so that
+both have charged from their sources before they are opened.
 
 Results
 -------
@@ -91,9 +93,8 @@ resistance and capacitance). The source column says where the figure comes
 from. *CSA extracted* means the charge amplifier simulated from its drawn
 layout (Magic extraction, capacitance only) and every other block from its
 schematic with estimated wire loads. Every figure except the sweeps comes from
-``signoff run signoff/andivo.toml`` and ``signoff run signoff/csa.toml`` in the
-clean-clone CI run of 2026-12-23 (``.ci/run``), and the bench is named in the
-last column.
+``signoff run signoff/andivo.toml`` and ``signoff run signoff/csa.toml``
+(``make check``) on 2026-12-23, and the bench is named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -107,49 +108,49 @@ last column.
      - Bench
    * - ENC at 10 pF, shaper output
      - at most 300 e-
-     - 426 e-, out of reach (see Noise)
+     - 428 e-, out of reach (see Noise)
      - ff_hot
      - CSA extracted
      - ``noise``
    * - Conversion gain at OUT
      - 2.125 to 2.875 mV/fC
-     - 2.144 to 2.804 mV/fC
+     - 2.193 to 2.771 mV/fC
      - ss_cold, ff_hot
      - CSA extracted
      - ``pulse``
    * - Integral nonlinearity, 0 to 160 fC
      - at most 1 %
-     - 0.33 %
+     - 0.32 %
      - ff_hot
      - CSA extracted
      - ``linearity``
    * - Residual tail 2 us after the peak
      - at most 0.5 %
-     - 0.137 %
+     - 0.140 %
      - ss_cold
      - CSA extracted
      - ``pulse``
    * - Residual tail, 20 mismatch samples at each corner
      - at most 0.5 %
-     - 0.210 %
+     - 0.235 %
      - ss_cold
      - CSA extracted
      - ``pulse``
-   * - Wake-up to OUT within 2 mV
+   * - Wake-up to OUT within 2 mV of its settled value
      - at most 50 us
-     - 25.4 us
+     - 19.6 us
      - ss_cold
      - CSA extracted
      - ``wakeup``
    * - Active power
      - at most 2.2 mW
-     - 2.079 mW
+     - 2.159 mW
      - tt
      - CSA extracted
      - ``supply``
    * - Power-down current, reference included
      - at most 2 uA
-     - 0.21 uA
+     - 0.33 uA
      - ff_hot
      - CSA extracted
      - ``supply``
@@ -161,7 +162,7 @@ last column.
      - ``pulse``
    * - Pulse shape error
      - at most 3 %
-     - 2.57 %
+     - 1.81 %
      - ff_hot
      - CSA extracted
      - ``pulse``
@@ -179,45 +180,146 @@ last column.
      - ``loop_csa`` (csa.toml)
    * - PZ stage loop phase margin
      - at least 45 deg
-     - 54.2 deg
+     - 51.9 deg
      - ff_hot
      - schematic
      - ``loop_pz``
    * - SK opamp loop phase margin
      - at least 45 deg
-     - 89.5 deg
+     - 79.7 deg
      - ff_hot
      - schematic
      - ``loop_sk``
    * - Bias start-up, supply current within 2 %
      - at most 10 us
-     - 7.8 us
+     - 8.7 us
      - ss_cold
      - CSA extracted
      - ``wakeup``
    * - Model peak against transistors, 80 fC triangle
      - at most 2 %
-     - 0.88 %
-     - tt
+     - 1.12 %
+     - ff_hot
      - model and CSA extracted
      - ``model``
    * - ENC, stretch
      - at most 200 e-
-     - 426 e-, unmet
+     - 428 e-, unmet
      - ff_hot
      - CSA extracted
      - ``noise``
    * - Peaking time, stretch
      - 212 to 259.2 ns
-     - 237 to 340 ns, unmet at tt and ss_cold
+     - 231 to 337 ns, unmet at tt and ss_cold
      - ff_hot, ss_cold
      - CSA extracted
      - ``pulse``
 
-The gain keeps 0.9 % of margin to its lower limit at ss_cold and 2.5 % to its
+The channel also holds rows of its own, set in signoff/andivo.toml beside the
+specification's:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 18 10 14 18
+
+   * - Figure
+     - Limit
+     - Value
+     - Corner
+     - Source
+     - Bench
+   * - Noise that the buffer and its load add at OUT, in quadrature
+     - at most 150 e-
+     - 122 e-
+     - ff_hot
+     - CSA extracted
+     - ``noise``
+   * - Conversion gain, 20 mismatch samples at each corner
+     - 2.125 to 2.875 mV/fC
+     - 2.185 to 2.801 mV/fC
+     - ss_cold, ff_hot
+     - CSA extracted
+     - ``pulse``
+   * - Supply rejection at OUT, 10 and 100 kHz
+     - at least 40 dB
+     - 37.5 dB, unmet
+     - ff_hot
+     - CSA extracted
+     - ``psrr``
+   * - Supply rejection at OUT, 1 and 5 MHz
+     - at least 30 dB
+     - 18.7 dB, unmet
+     - ff_hot
+     - CSA extracted
+     - ``psrr``
+
+The gain keeps 3.2 % of margin to its lower limit at ss_cold and 3.6 % to its
 upper limit at ff_hot. The peaking-time stretch row is unmet by design: the
-stages' bandwidths, chosen for noise, add about 50 ns to the ideal 235.6 ns, and
+stages' bandwidths, chosen for noise, add about 45 ns to the ideal 235.6 ns, and
 at ss_cold the passives alone put the ideal peak near 282 ns.
+
+Gain under mismatch
+~~~~~~~~~~~~~~~~~~~
+
+R_d and R2 set the gain's ratio. A mismatch run with one group of devices
+mismatched at a time (ss_cold, 12 fixed seeds, scratch decks) gave the gain's
+sigma as 0.97 % from R_d and R2 when they were single 0.35 um strips, 0.52 %
+from the pzamp and the Sallen-Key opamp together, 0.16 % from the Sallen-Key
+network and 0.04 % or less from every other group, against 0.98 % with all of
+them. R_d and R2 are now 10 and 17 1/2 units of one res_high_po unit, 2.85 by
+6.75 um, so their ratio is a count of units. The pulse bench's 20 fixed-seed
+samples at each corner give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before: least to greatest, sigma
+     - Now: least to greatest, sigma
+   * - tt
+     - 2.381 to 2.477 mV/fC, 1.02 %
+     - 2.448 to 2.469 mV/fC, 0.24 %
+   * - ss_cold
+     - 2.090 to 2.179 mV/fC, 1.06 %
+     - 2.185 to 2.204 mV/fC, 0.23 %
+   * - ff_hot
+     - 2.750 to 2.847 mV/fC, 0.98 %
+     - 2.762 to 2.801 mV/fC, 0.37 %
+
+Pulse pairs
+~~~~~~~~~~~
+
+A second charge that comes soon after the first reads the first pulse's
+residue. The pulse bench gives the first extremum after the peak and the error
+of a second 80 fC pulse at 1, 2 and 3 us by superposition:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extremum after the peak
+     - Second pulse at 1 us
+     - at 2 us
+     - at 3 us
+   * - tt
+     - none within 3 us
+     - +0.86 %
+     - +0.02 %
+     - -0.01 %
+   * - ss_cold
+     - none within 3 us
+     - +1.37 %
+     - +0.14 %
+     - -0.01 %
+   * - ff_hot
+     - 0.93 % hump, 0.68 us after the peak
+     - +0.27 %
+     - +0.001 %
+     - -0.001 %
+
+Before the Sallen-Key opamp's output stage was changed for supply rejection,
+OUT dipped again by 1.3 % of the peak 0.85 us after it at tt, and a second
+pulse 1 us later read 1.04 % high.
 
 .. figure:: pulse_corners.png
 
@@ -237,11 +339,11 @@ Supply current
    * - PZ stage amplifier
      - 121 uA
    * - Sallen-Key opamp
-     - 191 uA
+     - 223 uA
    * - buffer
-     - 56 uA
+     - 55 uA
    * - bias and VREF
-     - 7 uA
+     - 22 uA
    * - reference (120 kOhm, testbench)
      - 9 uA
 
@@ -252,8 +354,59 @@ and checks their sum against the channel's own current.
 
    OUT and the supply current after PD falls at 5 us, tt, CSA extracted
    (``signoff sim signoff/andivo.toml wakeup``, ``make plots``). The supply
-   current alternates by about 2 % from one time step to the next; the plot
+   current alternates by about 1 % from one time step to the next; the plot
    draws the mean of two steps over the raw trace.
+
+Supply rejection
+----------------
+
+The ``psrr`` bench puts an AC source in series with VDD, the reference
+resistor included, and gives OUT's rejection of it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+     - 5 MHz
+   * - tt, before the repairs
+     - 2.7 dB
+     - 11.9 dB
+     - 32.3 dB
+     - 21.4 dB
+   * - tt
+     - 70.6 dB
+     - 42.6 dB
+     - 23.2 dB
+     - 29.7 dB
+   * - ss_cold
+     - 49.2 dB
+     - 52.2 dB
+     - 29.0 dB
+     - 31.2 dB
+   * - ff_hot
+     - 65.6 dB
+     - 37.5 dB
+     - 18.7 dB
+     - 26.6 dB
+
+VREF is a 15-of-19 divider from VDD, and the PZ stage passes it to the shaper
+at unity, so it is now filtered at 55 to 65 Hz by 27 MOhm of res_high_po and
+99 pF of gate. The mirror gate that feeds the blocks' bias sinks is filtered at
+0.8 kHz, because the reference current follows VDD through its resistor. The
+Sallen-Key opamp's output source takes its gate drive from a node held to VDD,
+so the opamp's own path at 5 MHz fell from 1.08 to 0.15 mV at OUT for 10 mV on
+VDD at tt.
+
+What remains above 100 kHz is the charge amplifier's own path. Its Miller
+capacitor must carry a current from VDD that only the input device can supply,
+and its fold node follows VDD into IN through the input device's gate-drain
+capacitance. A Miller-current feed in the drawn amplifier cut the amplifier's
+path at 5 MHz but turned its phase against the other paths at 1 MHz, so it was
+not kept. The two supply-rejection rows are listed in signoff/pending with
+their best figures.
 
 Noise
 -----
@@ -275,13 +428,13 @@ length. Groups of generators, from ``signoff run signoff/andivo.toml``:
      - ss_cold
      - ff_hot
    * - CSA input device (nfet_01v8, 3328 um x 0.15 um, 620 uA)
-     - 325 e-
-     - 297 e-
-     - 361 e-
+     - 324 e-
+     - 295 e-
+     - 362 e-
    * - CSA, other devices
      - 94 e-
      - 74 e-
-     - 125 e-
+     - 126 e-
    * - PZ network (R_d, R2)
      - 70 e-
      - 66 e-
@@ -289,35 +442,70 @@ length. Groups of generators, from ``signoff run signoff/andivo.toml``:
    * - PZ stage amplifier
      - 54 e-
      - 47 e-
-     - 60 e-
+     - 61 e-
    * - Sallen-Key network
-     - 93 e-
-     - 88 e-
      - 94 e-
+     - 88 e-
+     - 97 e-
    * - Sallen-Key opamp
-     - 100 e-
-     - 93 e-
-     - 98 e-
+     - 105 e-
+     - 99 e-
+     - 105 e-
    * - bias and VREF
-     - 37 e-
-     - 34 e-
-     - 38 e-
+     - 16 e-
+     - 16 e-
+     - 16 e-
    * - Rf, R_pz and leakage, added
-     - 74 e-
-     - 72 e-
+     - 73 e-
+     - 71 e-
      - 74 e-
    * - total
-     - 386 e-
-     - 352 e-
-     - 426 e-
+     - 385 e-
+     - 350 e-
+     - 428 e-
 
-At OUT, which the ADC samples, the same run gives 566 e- at tt. The buffer's
-bias copy reaches OUT unfiltered, so the buffer and its load add more than the
-2 pF load's kT/C (about 45 uV, 113 e-). That noise is outside the specified
-ENC, which is taken at the shaper output.
+The bias group fell from about 37 e- to 16 e- when the block mirror gate was
+filtered for supply rejection.
+
+At OUT, which the ADC samples, the buffer and its 2 pF load add to the shaper
+output's noise. The ``noise`` bench gives the ENC at OUT with OUT's own gain,
+and the ``buffer_noise`` row holds the part that the buffer adds in
+quadrature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ENC at the shaper output
+     - ENC at OUT, before the buffer was mended
+     - ENC at OUT, now
+     - Added by the buffer, now
+   * - tt
+     - 385 e-
+     - 566 e-
+     - 403 e-
+     - 120 e-
+   * - ss_cold
+     - 350 e-
+     - 539 e-
+     - 367 e-
+     - 112 e-
+   * - ff_hot
+     - 428 e-
+     - 582 e-
+     - 444 e-
+     - 122 e-
+
+The buffer's sink used to copy an unfiltered bias diode, and its current noise
+reached OUT through the follower's 1/gm over the follower's whole bandwidth.
+The sink's gate is now filtered near 45 kHz and the sink stands on 0.15 V of
+degeneration, which divides everything on its gate side by about 2.5. Of the
+49 uV that the buffer gives at OUT at tt, the follower's own channel noise is
+43 uV, the sink and its resistor 21 uV, and the buffer's bias diodes and
+filter under 10 uV together.
 
 The ENC row is out of reach with the specified input device. The input device
-alone gives 361 e- at ff_hot with its 5.00 pF of AC input capacitance, drawn
+alone gives 362 e- at ff_hot with its 5.00 pF of AC input capacitance, drawn
 (``loop_csa``). Its length, gate area and current were each searched with the
 device's capacitance from an AC run: L from 0.15 to 1 um, 250 to 1000 um2 and
 500 to 1100 uA gave no nfet_01v8 under about 315 e- at ff_hot within the power
@@ -327,7 +515,7 @@ quadrature that no amplifier removes (R_d and R2, the Sallen-Key network's
 kT/(C/2), Rf, R_pz and the leakage). Three attempts are recorded in
 doc/records: 541 e- (first cut), 449 e- (0.15 um input device) and 423 e- (the
 other generators reduced) at ff_hot on the schematic, and the drawn charge
-amplifier gives 426 e-. An nfet_01v8_lvt input device, with about a quarter of
+amplifier gives 428 e-. An nfet_01v8_lvt input device, with about a quarter of
 the flicker density, is the route to 300 e- and below, outside this
 specification.
 
@@ -362,7 +550,7 @@ of the blocks at the corner being judged (the ``model`` bench):
      - the CSA output's step per charge
      - 300.4 fF
      - 340.4 fF
-     - 263.0 fF
+     - 262.9 fF
    * - tau_f
      - the CSA output's decay, fitted after Rf's body capacitance has charged
      - 6.99 us
@@ -375,24 +563,23 @@ of the blocks at the corner being judged (the ``model`` bench):
      - +0.07 %
    * - gain, a, q_sk, tau_stage
      - a fit of the shaper output's impulse response
-     - 1.78, 1/154.9 ns, 0.762, 36 ns
-     - 1.78, 1/188.0 ns, 0.745, 38 ns
-     - 1.76, 1/124.7 ns, 0.822, 37 ns
+     - 1.93, 1/143.3 ns, 0.686, 46 ns
+     - 1.95, 1/177.0 ns, 0.666, 47 ns
+     - 1.89, 1/112.7 ns, 0.749, 50 ns
    * - gain_buffer, compression
      - OUT's heights at 80 and 160 fC
-     - 0.992, 0.077 /V
-     - 0.991, 0.080 /V
-     - 0.991, 0.081 /V
+     - 1.001, 0.072 /V
+     - 1.000, 0.069 /V
+     - 1.000, 0.077 /V
    * - noise
      - ``.noise`` at OUT, with the bodies and leakage added
-     - 169 nV/rtHz
-     - 158 nV/rtHz
-     - 173 nV/rtHz
+     - 122 nV/rtHz
+     - 112 nV/rtHz
+     - 129 nV/rtHz
 
-The model's peak for an 80 fC triangle from the 10 pF, 1 nA detector lies 0.74
-to 0.88 % under the transistors' at the three corners (``model`` bench). The
-model's pulse is slightly narrower at its top than the channel's, which keeps a
-second small dip after the peak (the design notes give its cause), so the
+The model's peak for an 80 fC triangle from the 10 pF, 1 nA detector lies 1.03
+to 1.12 % under the transistors' at the three corners (``model`` bench). The
+model's pulse is slightly narrower at its top than the channel's, so the
 slower triangle comes out lower in the model.
 
 Records too long for CI are made on the model by make targets and kept in
@@ -454,7 +641,9 @@ What was not run
 - Extraction is capacitance only. Magic extracts no resistance or inductance.
 - The channel has no logic beyond its transistor-level reset timer, so no
   digital flow (OpenROAD), logic bench or Liberty view applies.
-- Mismatch is run on the tail row only, 20 fixed-seed samples at each corner.
+- Mismatch is run on the tail and gain rows, 20 fixed-seed samples at each
+  corner. The shape error under mismatch is printed but not judged (2.19 % at
+  most, ff_hot).
 - The corners outside CI (slow and cold at low supply, fast and hot at low
   supply, passives against transistors) were run once with ``make crossings``
   (doc/records/crossings.txt). There the shape error misses its 3 % at both

@@ -372,6 +372,17 @@ to -1.97 mV at tt, -0.31 to -2.36 mV at ff_hot and -0.69 to -3.52 mV at ss_cold
 in the same window (``signoff run signoff/andivo.toml``, schematic). The tail
 2 us after the peak stays at 0.083 % or less.
 
+With the charge amplifier drawn, the pulse bench measured a second hump of
+1.3 % of the peak 0.85 us after it at tt and 1.5 % at 1.01 us at ss_cold, and
+an undershoot of 0.97 % at 0.44 us at ff_hot. It now prints the first extremum
+after the peak (``hump_pct``, ``hump_time_ns``) and the error of a second
+pulse 1, 2 and 3 us after the first by superposition. Once the Sallen-Key
+opamp's output source was driven from a node held to VDD, the return became
+monotonic at tt and ss_cold (no extremum within 3 us) and ff_hot keeps a
+0.93 % hump at 0.68 us. A second pulse 1 us after the first still reads 0.86 %
+high at tt, 1.37 % at ss_cold and 0.27 % at ff_hot, and 0.02 to 0.14 % at
+2 us (``signoff run signoff/andivo.toml``, CSA extracted).
+
 Shape error at the low-supply crossings
 ---------------------------------------
 

@@ -10,7 +10,8 @@ figures, and were fixed in the circuits and benches. DR26 to DR32 came from
 drawing the charge amplifier, each found in the runs of its extracted netlist,
 and were fixed in the layout, the schematic or the configurations. DR33 to
 DR39 came from a review of the channel with the charge amplifier drawn, and
-their fixes are not built yet. The last column names the bench or test that
+were fixed in the benches, the build and the PZ, buffer, bias and Sallen-Key
+cells. The last column names the bench or test that
 covers it and what that bench gave in
 ``signoff run signoff/andivo.toml`` at the CI corners (tt, ss_cold, ff_hot),
 with the charge amplifier extracted from its layout and the other blocks on
@@ -24,7 +25,9 @@ bench, reset test or OpenROAD flow applies, and no logic fault is planted. The
 Verilog-A model is covered by the ``model`` bench, whose row
 (``model_agreement``) holds at every corner, and the Sallen-Key capacitor fault
 (tests/faults/sk_ground_cap_full_size.patch) moves the model's a and fails the
-``function_typical`` row.
+``function_typical`` row. The slip of releasing VREF's bypass with RST
+(tests/faults/vref_bypass_with_rst.patch) is planted too, but the wake-up row
+does not catch it, as DR39 says.
 
 .. list-table::
    :header-rows: 1
@@ -322,47 +325,82 @@ Verilog-A model is covered by the ``model`` bench, whose row
        current noise reaches OUT through 1/gm of the follower, so the ENC at
        OUT is 566 e- against 386 e- at the shaper output at tt.
      - serious
-     - Not built yet: a filtered, degenerated sink and a follower of about
-       four times the gate area, for at most 150 e- added at OUT.
-     - ``noise`` prints ``enc_at_out_electrons`` (566 e- at tt). Listed in
-       signoff/pending.
+     - The sink's gate is filtered (300 kOhm and a 12 pF accumulation pfet,
+       about 45 kHz, bypassed while RST holds) and the sink stands on
+       0.15 V of degeneration, so the gate side reaches it divided by about
+       2.5. The follower is nfet_01v8_lvt, two devices of 70 by 4 um, because
+       its noise proved thermal in the kit's model, not flicker.
+     - ``noise`` prints ``enc_at_out_electrons`` (403, 367 and 444 e- at
+       tt, ss_cold and ff_hot) and ``buffer_added_electrons`` (120, 112 and
+       122 e-), held by the row ``buffer_noise`` (at most 150 e-).
    * - DR34
      - The gain's 20 mismatch samples at ss_cold give 2.090 to 2.179 mV/fC,
        four under 2.125, with R_d and R2 drawn as 0.35 um strips.
      - serious
-     - Not built yet: find the elements that set the spread, build R_d and R2
-       from one wide unit, and re-centre the gain.
-     - Listed in signoff/pending; no row of the project's own yet.
+     - A run with one group mismatched at a time put 0.97 % of the 0.98 %
+       sigma on R_d and R2 and 0.52 % on the two opamps. R_d and R2 are now
+       10 and 17 1/2 units of one res_high_po unit, 2.85 by 6.75 um, with the
+       ratio trimmed for equal margins (3.2 % at ss_cold, 3.6 % at ff_hot).
+       loop_pz was rerun with 7 fF more at SUM (51.9 deg at ff_hot, 47.8 deg
+       at the worst crossing).
+     - The row ``gain_mismatch`` (20 samples at every corner) holds from
+       2.185 to 2.801 mV/fC, with a sigma of 0.24, 0.23 and 0.37 % at tt,
+       ss_cold and ff_hot.
    * - DR35
      - With the system's externally managed python3 first on PATH, the
        README's and .ci/run's pip line stops.
      - serious
-     - Not built yet: ``make setup`` with a virtual environment.
-     - Listed in signoff/pending.
+     - ``make setup`` makes a virtual environment in .venv and installs
+       requirements.txt into it. Every Python step of the Makefile runs in
+       it, and its bin is first on PATH for signoff's post scripts. .ci/run
+       installs python3-venv with apt and calls ``make setup`` and
+       ``make check``.
+     - .ci/run on a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and
+       HOME unset (the closing run of this change).
    * - DR36
      - The linearity bench repeats its 200 us start-up for each of its ten
        charges, 620 to 720 s a corner, and CI took 20 minutes.
      - minor
-     - Not built yet: one settled state a corner, each charge started from it.
-     - Listed in signoff/pending.
+     - The bench takes the start-up once, writes every node with ``wrnodev``,
+       reads its own deck again with them as ``.ic``, and starts each charge
+       from that state. ngspice's ``snsave`` and ``snload`` crashed on the
+       channel and are not used.
+     - ``linearity`` at tt took 67 s alone, with the ten heights within
+       3 uV of the old bench's and the INL the same to four figures. The
+       whole clean-clone .ci/run time is in the closing run.
    * - DR37
      - After the peak OUT dips again by 2.5 mV (1.3 % of the peak) about
        0.9 us later at tt, so a second pulse 1 us later reads 1.06 % high.
      - minor
-     - No circuit change. The design note on the excursion after the peak
-       gives the cause.
-     - Not built yet: the pulse bench does not print the hump. Listed in
-       signoff/pending.
+     - No circuit change was made for it. The Sallen-Key opamp's new output
+       stage (DR38) removed the hump at tt and ss_cold.
+     - ``pulse`` prints ``hump_pct`` and ``hump_time_ns`` when there is a
+       second extremum (0.93 % at 680 ns at ff_hot, none within 3 us at tt
+       and ss_cold) and ``pair_error_1us_pct`` to ``pair_error_3us_pct``
+       (0.86, 1.37 and 0.27 % at 1 us at tt, ss_cold and ff_hot).
    * - DR38
      - A 10 mV sine on VDD moves OUT by 7.4 mV at 10 kHz and 0.85 mV at
        5 MHz at tt, mostly through VREF's 60 kHz filter.
      - serious
-     - Not built yet: VREF filtered under 100 Hz with its bypass released on
-       its own edge, and the CSA's and follower's paths cut.
-     - Not built yet: no supply-rejection bench. Listed in signoff/pending.
+     - VREF is filtered at 55 to 65 Hz (27 MOhm of res_high_po and 99 pF of
+       gate) behind a stiffer divider, bypassed until its own BYP edge 28 to
+       38 us after release. The block mirror gate is filtered at 0.8 kHz,
+       and the Sallen-Key opamp's output source is driven from a node held
+       to VDD. A Miller-current feed in the drawn CSA was tried and not kept.
+     - ``psrr`` and the rows ``psrr_low`` and ``psrr_high``: 70.6, 42.6,
+       23.2 and 29.7 dB at 10 kHz, 100 kHz, 1 MHz and 5 MHz at tt.
+       ``psrr_low`` misses at ff_hot (37.5 dB) and ``psrr_high`` at every
+       corner (18.7 dB at ff_hot), on the CSA's own path. Listed in
+       signoff/pending with the three attempts.
    * - DR39
      - The wake-up bench takes OUT's last sample as its final value, so a
        drift slower than its 100 us run passes.
      - serious
-     - Not built yet: the final value from the settled operating point.
-     - Listed in signoff/pending.
+     - The bench reads its own deck again from the wake-up's last state and
+       continues the powered channel for 200 ms, and the final value is the
+       end of that run, which must have stopped moving. It prints OUT's
+       distance from it at 50 us.
+     - ``wakeup`` gives 13.6 to 19.6 us and ``out_error_50us_mv`` of 0.86 to
+       0.89 mV (the simulator's node shunts on the VREF string). The planted
+       slip tests/faults/vref_bypass_with_rst.patch is not caught, since it
+       moves OUT by under 0.3 mV. Listed in signoff/pending.

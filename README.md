@@ -20,26 +20,45 @@ The table gives every row of the specification as the channel meets it now. doc/
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| ENC at 10 pF, shaper output | at most 300 e- | 426 e-, out of reach (recorded) | ff_hot | CSA extracted |
-| Conversion gain at OUT | 2.125 to 2.875 mV/fC | 2.144 to 2.804 mV/fC | ss_cold, ff_hot | CSA extracted |
-| Integral nonlinearity, 0 to 160 fC | at most 1 % | 0.33 % | ff_hot | CSA extracted |
-| Residual tail 2 us after the peak | at most 0.5 % | 0.137 % | ss_cold | CSA extracted |
-| Residual tail under mismatch, 20 samples at each corner | at most 0.5 % | 0.210 % | ss_cold | CSA extracted |
-| Wake-up to OUT within 2 mV | at most 50 us | 25.4 us | ss_cold | CSA extracted |
-| Active power | at most 2.2 mW | 2.079 mW | tt | CSA extracted |
-| Power-down current | at most 2 uA | 0.21 uA | ff_hot | CSA extracted |
+| ENC at 10 pF, shaper output | at most 300 e- | 428 e-, out of reach (recorded) | ff_hot | CSA extracted |
+| Conversion gain at OUT | 2.125 to 2.875 mV/fC | 2.193 to 2.771 mV/fC | ss_cold, ff_hot | CSA extracted |
+| Integral nonlinearity, 0 to 160 fC | at most 1 % | 0.32 % | ff_hot | CSA extracted |
+| Residual tail 2 us after the peak | at most 0.5 % | 0.140 % | ss_cold | CSA extracted |
+| Residual tail under mismatch, 20 samples at each corner | at most 0.5 % | 0.235 % | ss_cold | CSA extracted |
+| Wake-up to OUT within 2 mV of its settled value | at most 50 us | 19.6 us | ss_cold | CSA extracted |
+| Active power | at most 2.2 mW | 2.159 mW | tt | CSA extracted |
+| Power-down current | at most 2 uA | 0.33 uA | ff_hot | CSA extracted |
 | Shaping time constant 1/a, fitted at OUT | 142.5 to 157.5 ns | 154.6 ns | tt | CSA extracted |
-| Pulse shape error | at most 3 % | 2.57 % | ff_hot | CSA extracted |
+| Pulse shape error | at most 3 % | 1.81 % | ff_hot | CSA extracted |
 | CSA loop phase margin, RST open and closed | at least 45 deg | 52.0 deg | ff_hot | CSA extracted |
 | CSA loop phase margin, drawn block alone (`signoff/csa.toml`) | at least 45 deg | 52.0 deg | ff_hot | extracted layout |
-| PZ stage loop phase margin | at least 45 deg | 54.2 deg | ff_hot | schematic |
-| SK opamp loop phase margin | at least 45 deg | 89.5 deg | ff_hot | schematic |
-| Bias start-up | at most 10 us | 7.8 us | ss_cold | CSA extracted |
-| Model peak against transistors, 80 fC triangle | at most 2 % | 0.88 % | tt | model and CSA extracted |
-| ENC, stretch | at most 200 e- | 426 e- | ff_hot | CSA extracted |
-| Peaking time, stretch | 212 to 259.2 ns | 237 to 340 ns | ff_hot, ss_cold | CSA extracted |
+| PZ stage loop phase margin | at least 45 deg | 51.9 deg | ff_hot | schematic |
+| SK opamp loop phase margin | at least 45 deg | 79.7 deg | ff_hot | schematic |
+| Bias start-up | at most 10 us | 8.7 us | ss_cold | CSA extracted |
+| Model peak against transistors, 80 fC triangle | at most 2 % | 1.12 % | ff_hot | model and CSA extracted |
+| ENC, stretch | at most 200 e- | 428 e- | ff_hot | CSA extracted |
+| Peaking time, stretch | 212 to 259.2 ns | 231 to 337 ns | ff_hot, ss_cold | CSA extracted |
 
-Every value is the worst over the CI corners (tt at 1.8 V and 27 C, ss_cold at 1.71 V and -40 C, ff_hot at 1.89 V and 85 C) from `signoff run signoff/andivo.toml` and `signoff run signoff/csa.toml` in a clean-clone run of `.ci/run` on 2026-12-23. The gain keeps 0.91 % of margin to its lower limit at ss_cold (1.3 % on the schematic) and 2.5 % to its upper limit at ff_hot. The pulse peaks 285 ns after the charge at tt, 340 ns at ss_cold and 237 ns at ff_hot, against the ideal 235.6 ns, because the stages add about 50 ns of delay.
+The channel also holds rows of its own, in signoff/andivo.toml beside the specification's:
+
+| Row | Limit | Value | Corner | Source |
+|---|---|---|---|---|
+| Noise that the buffer and its load add at OUT, in quadrature | at most 150 e- | 122 e- | ff_hot | CSA extracted |
+| Conversion gain under mismatch, 20 samples at each corner | 2.125 to 2.875 mV/fC | 2.185 to 2.801 mV/fC | ss_cold, ff_hot | CSA extracted |
+| Supply rejection at OUT, 10 and 100 kHz | at least 40 dB | 37.5 dB, unmet | ff_hot | CSA extracted |
+| Supply rejection at OUT, 1 and 5 MHz | at least 30 dB | 18.7 dB, unmet | ff_hot | CSA extracted |
+
+Every value is the worst over the CI corners (tt at 1.8 V and 27 C, ss_cold at 1.71 V and -40 C, ff_hot at 1.89 V and 85 C) from `signoff run signoff/andivo.toml` and `signoff run signoff/csa.toml` (`make check`) on 2026-12-23. The gain keeps 3.2 % of margin to its lower limit at ss_cold and 3.6 % to its upper limit at ff_hot, and its sigma under mismatch is 0.23 to 0.37 %. The pulse peaks 280 ns after the charge at tt, 337 ns at ss_cold and 231 ns at ff_hot, against the ideal 235.6 ns, because the stages add about 45 ns of delay.
+
+OUT's rejection of a ripple on VDD, from the `psrr` bench:
+
+| Corner | 10 kHz | 100 kHz | 1 MHz | 5 MHz |
+|---|---|---|---|---|
+| tt | 70.6 dB | 42.6 dB | 23.2 dB | 29.7 dB |
+| ss_cold | 49.2 dB | 52.2 dB | 29.0 dB | 31.2 dB |
+| ff_hot | 65.6 dB | 37.5 dB | 18.7 dB | 26.6 dB |
+
+Before the repairs of this release the same bench gave 2.7, 11.9, 32.3 and 21.4 dB at tt. VREF is now filtered at 55 to 65 Hz, and above 100 kHz the charge amplifier's own path from VDD is what remains; both supply-rejection rows are listed in `signoff/pending` with the attempts made.
 
 ### Charge amplifier layout
 
@@ -73,23 +92,23 @@ The ENC is an estimate from `.noise` integrated from 10 Hz to 1 GHz at the shape
 
 | Group | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CSA input device (nfet_01v8, 3328 um x 0.15 um, 620 uA) | 325 e- | 297 e- | 361 e- |
-| CSA, other devices | 94 e- | 74 e- | 125 e- |
+| CSA input device (nfet_01v8, 3328 um x 0.15 um, 620 uA) | 324 e- | 295 e- | 362 e- |
+| CSA, other devices | 94 e- | 74 e- | 126 e- |
 | PZ network (R_d, R2) | 70 e- | 66 e- | 72 e- |
-| pzamp | 54 e- | 47 e- | 60 e- |
-| Sallen-Key network | 93 e- | 88 e- | 94 e- |
-| SK opamp | 100 e- | 93 e- | 98 e- |
-| Bias and VREF | 37 e- | 34 e- | 38 e- |
-| Rf, R_pz and leakage, added | 74 e- | 72 e- | 74 e- |
-| Total | 386 e- | 352 e- | 426 e- |
+| pzamp | 54 e- | 47 e- | 61 e- |
+| Sallen-Key network | 94 e- | 88 e- | 97 e- |
+| SK opamp | 105 e- | 99 e- | 105 e- |
+| Bias and VREF | 16 e- | 16 e- | 16 e- |
+| Rf, R_pz and leakage, added | 73 e- | 71 e- | 74 e- |
+| Total | 385 e- | 350 e- | 428 e- |
 
-At OUT, which the ADC samples, the same runs give 566 e- at tt. The 2 pF load's kT/C is only about 113 e- of that; most of the rest is the buffer's unfiltered bias copy, which is not yet mended and is on the pending list. The row is out of reach with an nfet_01v8 input device at 2.2 mW: the device alone is 361 e- at ff_hot with its 5.00 pF of AC input capacitance, drawn (`loop_csa`), and the passives add about 135 e-. The three recorded attempts on the schematic (541, 449 and 423 e- at ff_hot) are in doc/records; the drawn charge amplifier gives 426 e-. An nfet_01v8_lvt input device, with about a quarter of the flicker density, is the route to 300 e- and below, outside this specification.
+At OUT, which the ADC samples, the same runs give 403 e- at tt, 367 e- at ss_cold and 444 e- at ff_hot, so the buffer and its 2 pF load add 120, 112 and 122 e- in quadrature (the `buffer_noise` row, at most 150 e-). Before the buffer was mended its sink copied an unfiltered bias diode, and OUT read 566 e- at tt. The sink's gate is now filtered and the sink degenerated, and what the buffer adds is mostly the follower's own channel noise (43 uV of the 49 uV that the buffer gives at OUT at tt). The row is out of reach with an nfet_01v8 input device at 2.2 mW: the device alone is 362 e- at ff_hot with its 5.00 pF of AC input capacitance, drawn (`loop_csa`), and the passives add about 135 e-. The three recorded attempts on the schematic (541, 449 and 423 e- at ff_hot) are in doc/records; the drawn charge amplifier gives 428 e-. An nfet_01v8_lvt input device, with about a quarter of the flicker density, is the route to 300 e- and below, outside this specification.
 
 ### Model
 
 models/andivo.va is a Verilog-A model of the channel in ddt() state equations, which OpenVAF compiles into build/models/andivo.osdi (`make model`). It has the charge amplifier as an integrator with its Rf decay (cf, tau_f), the CR stage with its zero at tau_f (1 + pz_error), its gain and its pole at a, one pole for the stages' bandwidths (tau_stage), the Sallen-Key poles at a sqrt(2) with their Q (q_sk, 0.707 for the ideal a(1 +- i)), the buffer (gain_buffer, compression) and a white noise source ahead of the Sallen-Key poles (noise).
 
-The `model` bench (andivo/model.py, a command bench of signoff/andivo.toml) takes every parameter from transistor runs of the blocks at the corner being judged: the CSA output's step and decay, the pole-zero units, a fit of the shaper output's impulse response, OUT's heights at 80 and 160 fC, and `.noise` at OUT with the res_xhigh_po bodies and the leakage added. It then simulates the model and the transistor channel with the same 80 fC triangle from the 10 pF, 1 nA detector and prints `peak_error_pct`. With the CSA extracted the model lies 0.88 % (tt), 0.88 % (ss_cold) and 0.74 % (ff_hot) under the transistors, and its output noise matches theirs to 0.1 %.
+The `model` bench (andivo/model.py, a command bench of signoff/andivo.toml) takes every parameter from transistor runs of the blocks at the corner being judged: the CSA output's step and decay, the pole-zero units, a fit of the shaper output's impulse response, OUT's heights at 80 and 160 fC, and `.noise` at OUT with the res_xhigh_po bodies and the leakage added. It then simulates the model and the transistor channel with the same 80 fC triangle from the 10 pF, 1 nA detector and prints `peak_error_pct`. With the CSA extracted the model lies 1.11 % (tt), 1.03 % (ss_cold) and 1.12 % (ff_hot) under the transistors, and its output noise matches theirs to 0.1 %.
 
 The records too long for CI run the model (`make sweeps`, each written to doc/records with its command): the linearity from 0 to 160 fC in 1 fC steps (model_linearity.txt), the output noise spectrum (model_noise.txt), and the gain and peaking time against temperature and supply (model_temperature_supply.txt, with the model's parameters from block runs at each of 15 points). Each prints CI's transistor point beside the model's value.
 
@@ -99,9 +118,9 @@ The records too long for CI run the model (`make sweeps`, each written to doc/re
 |---|---|
 | csa | 770 uA |
 | pzgain (pzamp) | 121 uA |
-| shaper (SK opamp) | 191 uA |
-| buffer | 56 uA |
-| bias and VREF | 7 uA |
+| shaper (SK opamp) | 223 uA |
+| buffer | 55 uA |
+| bias and VREF | 22 uA |
 | reference (bench, 120 kOhm) | 9 uA |
 
 The supply bench measures each block on its own supply in a copy of the channel and checks the sum against the channel's own current.
@@ -112,7 +131,7 @@ The supply bench measures each block on its own supply in a copy of the channel 
 
 ### Operating points
 
-The channel benches take their operating point from a 200 us transient from an unpowered start (`optran` in each deck), because ngspice's own solvers found a false solution on one mismatch sample and a drifting state on others. `signoff run` notes this as a transient operating point. The pulse and linearity post scripts fail a run whose baseline drifts by more than 0.2 mV/us before the pulse.
+The channel benches take their operating point from a 200 us transient from an unpowered start (`optran` in each deck), because ngspice's own solvers found a false solution on one mismatch sample and a drifting state on others. `signoff run` notes this as a transient operating point. The pulse and linearity post scripts fail a run whose baseline drifts by more than 0.2 mV/us before the pulse. The linearity bench takes that start-up once a corner and starts each of its ten charges from the settled state, which it writes with `wrnodev` and reads back as `.ic` lines. The wakeup bench continues the powered channel for 200 ms after its 100 us record in the same way, and takes OUT's final value from the end of that run, which must have stopped moving.
 
 Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending` with their reasons.
 

@@ -593,14 +593,14 @@ doc/records with the command that made each one:
      - Result
    * - model_linearity.txt
      - ``make sweep-linearity``
-     - model INL 0.51 % (impulse) and 0.41 % (triangle) over 1 to 160 fC at
-       tt; at CI's five charges the model gives 0.31 % and 0.25 % against the
-       transistors' 0.28 % and 0.11 % from the ``linearity`` bench at tt. The
+     - model INL 0.48 % (impulse) and 0.38 % (triangle) over 1 to 160 fC at
+       tt; at CI's five charges the model gives 0.29 % and 0.24 % against the
+       transistors' 0.27 % and 0.07 % from the ``linearity`` bench at tt. The
        model's square-law compression, taken from two impulses, overstates the
        triangle's.
    * - model_noise.txt
      - ``make sweep-noise``
-     - 220.7 uV rms at OUT from the model against 221.0 uV from the
+     - 158.5 uV rms at OUT from the model against 158.6 uV from the
        transistors (``model`` bench at tt, CI's point). The model's spectrum is
        flat up to its Sallen-Key poles, while the transistors' holds the
        flicker noise of the input device and the buffer below 10 kHz.

@@ -127,7 +127,7 @@ The supply bench measures each block on its own supply in a copy of the channel 
 
 ### Crossings outside CI
 
-`make crossings` runs the loop, bias, pulse, linearity, wake-up and supply benches at four crossings of the specification's ranges (ss at -40 C and 1.71 V with low passives, ff at 85 C and 1.71 V with low passives, ff at 85 C with high passives, ss at -40 C and 1.89 V with low passives) and writes every figure to doc/records/crossings.txt. With the charge amplifier extracted, the shape error misses its 3 % at both 1.71 V crossings with low passives (3.68 % and 3.79 %), and that case is on the pending list.
+`make crossings` runs the loop, bias, pulse, linearity, wake-up, supply and supply-rejection benches at four crossings of the specification's ranges (ss at -40 C and 1.71 V with low passives, ff at 85 C and 1.71 V with low passives, ff at 85 C with high passives, ss at -40 C and 1.89 V with low passives) and writes every figure to doc/records/crossings.txt. With the charge amplifier extracted, every row of the specification holds there, with thin margins at the 1.71 V crossings (shape error 2.97 % at ff, 85 C; the SK opamp's source and slew margins 1.31 at ss, -40 C). The supply-rejection rows miss there as at the CI corners (35.5 and 20.5 dB at ff, 85 C with high passives), and that case is on the pending list.
 
 ### Operating points
 

@@ -48,7 +48,7 @@ Ports
      - detector, electron collection
    * - OUT
      - output
-     - baseline 0.74 to 1.0 V, negative pulses
+     - baseline 0.82 to 1.05 V, negative pulses
      - ADC sampling load, 2 pF
    * - PD
      - input

@@ -12,7 +12,7 @@ IN -----+---[ csa ]---+--------||----X--R_d--[pzamp]--+----/\/\-/\/\--[opamp]--+
                        bias: IBIAS, PD, RST timer, VREF
 ```
 
-The pulse at OUT goes negative from a baseline of about 0.8 V for the electrons that the detector collects. The pole-zero network is built from one resistor unit (res_xhigh_po, 0.35 um wide, 417 kOhm) and one capacitor unit (cap_mim_m3_1, 300 fF): Rf is 60 units in series and Cf one unit, while R_pz is one unit and C_d a count of units set from the fitted decay of the charge amplifier. The zero therefore tracks the amplifier's pole over process and temperature.
+The pulse at OUT goes negative from a baseline of about 0.94 V at tt for the electrons that the detector collects. The pole-zero network is built from one resistor unit (res_xhigh_po, 0.35 um wide, 417 kOhm) and one capacitor unit (cap_mim_m3_1, 300 fF): Rf is 60 units in series and Cf one unit, while R_pz is one unit and C_d a count of units set from the fitted decay of the charge amplifier. The zero therefore tracks the amplifier's pole over process and temperature.
 
 ## Results
 
@@ -140,7 +140,7 @@ Rows that are not met, and parts of the specification not built yet, are listed 
 | Port | Direction | Level | Use |
 |---|---|---|---|
 | IN | input | about 0.55 V | detector, electron collection |
-| OUT | output | baseline about 0.8 V, negative pulses | ADC sampling load, 2 pF |
+| OUT | output | baseline 0.82 to 1.05 V, negative pulses | ADC sampling load, 2 pF |
 | PD | input | 1.8 V CMOS, high for power-down | power-down |
 | IBIAS | input | about 0.67 V, sinks 10 uA | reference current, open while PD is high |
 | VDD, VSS | supply | 1.71 to 1.89 V | |

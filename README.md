@@ -60,6 +60,8 @@ OUT's rejection of a ripple on VDD, from the `psrr` bench:
 
 Before the repairs of this release the same bench gave 2.7, 11.9, 32.3 and 21.4 dB at tt. VREF is now filtered at 55 to 65 Hz, and above 100 kHz the charge amplifier's own path from VDD is what remains; both supply-rejection rows are listed in `signoff/pending` with the attempts made.
 
+`signoff run signoff/andivo.toml` also applies three planted circuit faults to a copy of the project. One R_pz unit drawn long (tests/faults/rpz_one_unit_long.patch) fails the tail row, and the Sallen-Key ground capacitor drawn at the size of C (sk_ground_cap_full_size.patch) moves the model's a and fails the function_typical row. Releasing VREF's filter bypass with RST instead of its own edge (vref_bypass_with_rst.patch) moves OUT by under 0.3 mV 50 us after release, inside the wake-up row's 2 mV band, so it is not caught, and it stands on the pending list.
+
 ### Charge amplifier layout
 
 layout/csa.py draws the charge amplifier in gdstk as two cells that abut: csa_amp (the amplifier, its bias replicas and gate filters) and csa_feedback (Cf, Rf, the reset switch with its 140 kOhm series resistor, and the input clamp). It is two cells so that the loop bench can open the loop between them on the extracted netlists. Every device comes from the script's own functions: MOS finger arrays with dummy poly lines at both ends of each island and a substrate or N-well ring (the folded-branch mirror in the order A B B A, the first-stage load's fingers in the middle of the fold sources, the output sink around its bias diodes), poly resistor strings of identical strips linked at alternate ends with shorted dummy strips at both ends, and MIM capacitors fed at one corner of capm. The parts face one bus of met3 trunks, the row under it reached on met2 and the row over it on met4, and the five large filter and compensation capacitors lie over the four 8 MOhm filter strings. Rf is 60 res_xhigh_po strips of 0.35 um by 56.5 um with short li links. IN has the bottom trunk, beside VSS, and OUT the top one, beside VDD.

@@ -606,11 +606,11 @@ doc/records with the command that made each one:
        flicker noise of the input device and the buffer below 10 kHz.
    * - model_temperature_supply.txt
      - ``make sweep-temperature``
-     - gain 2.433 to 2.443 mV/fC and peak time 263 to 304 ns over -40 to 85 C
-       and 1.71 to 1.89 V at tt; the model lies 0.77 to 0.94 % under the
+     - gain 2.449 to 2.458 mV/fC and peak time 257 to 295 ns over -40 to 85 C
+       and 1.71 to 1.89 V at tt; the model lies 1.01 to 1.21 % under the
        transistors' triangle peak at every point. CI's tt point on transistors
-       gives 2.439 mV/fC and 284.9 ns against the model's 2.439 mV/fC and
-       280.7 ns.
+       gives 2.454 mV/fC and 280.3 ns against the model's 2.454 mV/fC and
+       273.6 ns.
 
 .. figure:: linearity.png
 

@@ -100,11 +100,26 @@ sweep-temperature: setup model extract
 	$(PYTHON) tools/sweep.py temperature --config sweeps/andivo_sweeps.toml -j 8 \
 		--out doc/records/model_temperature_supply.txt
 
+# Run the channel's configuration in front and every other one beside it into its own log,
+# because the drawn block's DRC and LVS run on one thread while the channel's benches fill the rest
+MAIN_CONFIG := signoff/andivo.toml
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@jobs=""; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+		log=build/logs/$$(basename $$config .toml).log; \
+		echo "signoff run $$config, into $$log"; \
+		signoff run $$config > $$log 2>&1 & jobs="$$jobs $$!:$$config"; \
+	done; \
+	echo "signoff run $(MAIN_CONFIG)"; \
+	signoff run $(MAIN_CONFIG); status=$$?; \
+	for job in $$jobs; do \
+		config=$${job#*:}; \
+		wait $${job%%:*} || status=1; \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # Datasheet plots in doc/, from fresh runs at the CI corners and the model's records
 # signoff sim exits 1 on a missed row (the ENC), so its exit is ignored; a missing waveform stops the script.

@@ -142,12 +142,6 @@ def pulse(folder):
     sk_time, (sk_out,) = load(folder / "pulse_sk.txt", 1)
     emit("sk_gain_mv_per_fc", impulse_figures(sk_time, sk_out, PULSE_CHARGE)["gain_mv_per_fc"])
 
-    base = measure.baseline(time, out, TRIANGLE_AT - 0.6e-6, TRIANGLE_AT - 0.05e-6)
-    check_level("OUT", base, OUT_RANGE)
-    t_peak, height = measure.peak(time, out, base, TRIANGLE_AT, TRIANGLE_AT + 2e-6)
-    emit("triangle_peak_mv", height * 1e3)
-    emit("triangle_peak_time_ns", (t_peak - TRIANGLE_AT) * 1e9)
-
 
 def linearity(folder):
     worst = 0.0

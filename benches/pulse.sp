@@ -4,7 +4,7 @@ Andivo pulse bench
 .include ../cells/shaper.spice
 .include ../cells/andivo.spice
 
-.param qimp_fc=80 qtri_fc=80
+.param qimp_fc=80
 
 * supply, reference resistor, power-down driver
 VDD vdd 0 {vdd}
@@ -12,11 +12,10 @@ RBIAS vdd ibias 120k
 VPD pd_drive 0 PULSE(0 0 0 1n 1n 1 2)
 RPD pd_drive pd 1k
 
-* detector with a 2 ns impulse at 1 us and a 430 ns triangle at 5 us out of IN
+* detector with a 2 ns impulse at 1 us out of IN
 Cdet in 0 10p
 Ileak in 0 1n
 Iimp in 0 PWL(0 0 1u 0 1.0001u {qimp_fc*1f/2n} 1.002u {qimp_fc*1f/2n} 1.0021u 0)
-Itri in 0 PWL(0 0 5u 0 5.001u {2*qtri_fc*1f/430n} 5.431u 0)
 
 XDUT in out pd ibias vdd 0 andivo
 CADC out 0 2p
@@ -32,8 +31,9 @@ optran 0 0 0 100n 200u 0
 option reltol=1e-5
 save v(out) v(xdut.sk_out) v(xdut.rst) v(xdut.csa_out)
 
-* run both pulses in one transient so that the operating point is taken once
-tran 0.5n 8u 0 2n
+* run 3 us past the latest peak, for the tail and the second-pulse errors
+* The model bench runs the triangle.
+tran 0.5n 4.6u 0 2n
 wrdata pulse_out.txt v(out)
 wrdata pulse_sk.txt v(xdut.sk_out)
 meas tran rst_v find v(xdut.rst) at=0.9u

@@ -266,20 +266,20 @@ def test_noise_groups_short_of_total_fail(tmp_path):
 
 def test_pulse_bench_figures(tmp_path, capsys):
     from andivo.post import pulse
-    t = np.arange(0, 8e-6, 1e-9)
+    t = np.arange(0, 4.6e-6, 1e-9)
     height = 2.46e-3 * 80
     out = 0.8 - height * delta(t - AT - 1e-9, A) / np.exp(-np.pi / 2)
-    # the same channel for 80 fC spread over the 430 ns triangle
-    scale = height * 2 / (430e-9 * np.exp(-np.pi / 2))
-    out = out - scale * triangle(t - 5e-6, A, 430e-9)
     (tmp_path / "pulse_out.txt").write_text("".join(f"{x:.6e} {y:.9e}\n" for x, y in zip(t, out)))
     (tmp_path / "pulse_sk.txt").write_text("".join(f"{x:.6e} {y + 0.1:.9e}\n" for x, y in zip(t, out)))
     pulse(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_mv_per_fc"]) == pytest.approx(2.46, rel=1e-3)
     assert float(printed["sk_gain_mv_per_fc"]) == pytest.approx(2.46, rel=1e-3)
-    peak = np.max(triangle(np.linspace(0, 2e-6, 20001), A, 430e-9))
-    assert float(printed["triangle_peak_mv"]) == pytest.approx(1e3 * scale * peak, rel=1e-3)
+
+    # a second pulse 1 us later reads the closed form's residue
+    x = np.pi / 2 + A * 1e-6
+    residue = np.exp(-x) * (1 - np.cos(x)) / np.exp(-np.pi / 2)
+    assert float(printed["pair_error_1us_pct"]) == pytest.approx(100 * residue, abs=0.01)
 
 
 def test_false_operating_point_fails(tmp_path):

@@ -367,7 +367,9 @@ does not catch it, as DR39 says.
        channel and are not used.
      - ``linearity`` at tt took 67 s alone, with the ten heights within
        3 uV of the old bench's and the INL the same to four figures. The
-       whole clean-clone .ci/run time is in the closing run.
+       drawn block's sign-off runs beside the channel's, the longest benches
+       start first, and the pulse bench ends 3 us after its latest peak, so
+       the clean-clone .ci/run takes under 10 minutes on 8 cores.
    * - DR37
      - After the peak OUT dips again by 2.5 mV (1.3 % of the peak) about
        0.9 us later at tt, so a second pulse 1 us later reads 1.06 % high.

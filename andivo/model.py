@@ -12,13 +12,14 @@ from scipy.optimize import least_squares
 from andivo import measure
 from andivo.measure import MeasurementError
 from andivo.post import (BASELINE_FROM, IMPULSE_AT, IMPULSE_WIDTH, OUT_RANGE, CSA_OUT_RANGE,
-                         TRIANGLE_AT, added_input_noise, check_level, check_settled, emit, load,
-                         pole_zero_values, read_figures)
+                         added_input_noise, check_level, check_settled, emit, load, pole_zero_values,
+                         read_figures)
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = Path("build/models/andivo.osdi")
 CHARGE = 80e-15
 CHARGE_AT = IMPULSE_AT + IMPULSE_WIDTH / 2
+TRIANGLE_AT = 5.0e-6
 LOG_ERRORS = ("error", "aborted", "timestep too small", "singular matrix")
 
 SUPPLY = """\

@@ -15,7 +15,6 @@ BOLTZMANN = 1.380649e-23
 # Bench timing, as in the decks
 IMPULSE_AT = 1.0e-6
 IMPULSE_WIDTH = 2e-9
-TRIANGLE_AT = 5.0e-6
 PD_RELEASE = 5.0e-6
 BASELINE_FROM = 0.4e-6
 TAIL_DELAY = 2.0e-6

@@ -13,7 +13,11 @@ export OMP_NUM_THREADS := 1
 CONFIG ?= signoff/andivo.toml
 BENCH ?= pulse
 CORNER ?= tt
+VARIANT ?= base
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Charge amplifier cores: base (nfet_01v8 input device, as specified) and ln (nfet_01v8_lvt)
+VARIANTS := base
 
 .PHONY: all setup tables cases bench test model sweeps sweep-linearity sweep-noise sweep-temperature layout extract layout-png \
 	plots signoff check clean enc-record crossings
@@ -35,7 +39,7 @@ cases: setup
 	PYTHONPATH=. $(PYTHON) tests/cases/make_cases.py
 
 bench: model extract
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) -D variant=$(VARIANT) --corner $(CORNER)
 
 # ENC attempt record: make enc-record ATTEMPT=N STATE="what changed"
 enc-record: setup
@@ -55,22 +59,29 @@ build/models/andivo.osdi: models/andivo.va
 	mkdir -p build/models
 	openvaf $< -o $@
 
-# Charge amplifier layout, drawn into build/gds (never committed)
+# Charge amplifier layout of each core, drawn into build/gds/VARIANT (never committed)
 layout: setup
-	mkdir -p build/gds
-	$(PYTHON) layout/csa.py build/gds
+	for variant in $(VARIANTS); do \
+		mkdir -p build/gds/$$variant && $(PYTHON) layout/csa.py build/gds/$$variant $$variant || exit 1; \
+	done
 
-# Magic's extraction of the drawn cells, with parallel fingers merged for simulation
+# Magic's extraction of the drawn cells, with parallel fingers merged for simulation.
+# signoff extract writes build/extracted/CELL.spice, so the cores are extracted one after the other.
 extract: layout
-	signoff extract signoff/csa.toml -D merged= --out build/signoff/extract
-	for cell in csa_amp csa_feedback; do \
-		$(PYTHON) layout/merge.py build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
+	for variant in $(VARIANTS); do \
+		signoff extract signoff/csa.toml -D variant=$$variant -D merged= --out build/signoff/extract-$$variant || exit 1; \
+		mkdir -p build/extracted/$$variant/merged; \
+		for cell in csa_amp csa_feedback; do \
+			$(PYTHON) layout/merge.py build/extracted/$$cell.spice build/extracted/$$variant/merged/$$cell.spice || exit 1; \
+		done; \
 	done
 
 # Layout picture for the documents, through KLayout's Python module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-png: layout
-	$(KLAYOUT_PYTHON) layout/plot.py build/gds/csa.gds doc/csa_layout.png 1200 520
+	for variant in $(VARIANTS); do \
+		$(KLAYOUT_PYTHON) layout/plot.py build/gds/$$variant/csa.gds doc/csa_layout_$$variant.png 1200 520 || exit 1; \
+	done
 
 # Crossings outside CI: make crossings STATE="what the design is"
 CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,ff_hot_high_rc,ss_cold_high_supply_low_rc
@@ -100,24 +111,25 @@ sweep-temperature: setup model extract
 	$(PYTHON) tools/sweep.py temperature --config sweeps/andivo_sweeps.toml -j 8 \
 		--out doc/records/model_temperature_supply.txt
 
-# Run the channel's configuration in front and every other one beside it into its own log,
-# because the drawn block's DRC and LVS run on one thread while the channel's benches fill the rest
-MAIN_CONFIG := signoff/andivo.toml
+# Run every configuration in every variant, each into its own log, all at once: the drawn
+# block's DRC and LVS run on one thread while the channel's benches fill the rest. Each log is
+# printed whole once its run ends.
 signoff:
 	@mkdir -p build/logs
 	@jobs=""; \
-	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
-		log=build/logs/$$(basename $$config .toml).log; \
-		echo "signoff run $$config, into $$log"; \
-		signoff run $$config > $$log 2>&1 & jobs="$$jobs $$!:$$config"; \
+	for config in $(CONFIGS); do \
+		for variant in $(VARIANTS); do \
+			log=build/logs/$$(basename $$config .toml)-$$variant.log; \
+			echo "signoff run $$config -D variant=$$variant, into $$log"; \
+			signoff run $$config -D variant=$$variant > $$log 2>&1 & jobs="$$jobs $$!:$$log"; \
+		done; \
 	done; \
-	echo "signoff run $(MAIN_CONFIG)"; \
-	signoff run $(MAIN_CONFIG); status=$$?; \
+	status=0; \
 	for job in $$jobs; do \
-		config=$${job#*:}; \
+		log=$${job#*:}; \
 		wait $${job%%:*} || status=1; \
-		echo "signoff run $$config"; \
-		cat build/logs/$$(basename $$config .toml).log; \
+		echo "== $$log"; \
+		cat $$log; \
 	done; \
 	exit $$status
 

@@ -628,7 +628,7 @@ Extracted, the charge amplifier has 2.97 pF of wiring capacitance and 4.95 pF of
 AC input capacitance at tt, and the wiring adds 1.4 to 1.6 % to the ENC. The
 other blocks are not drawn.
 
-.. figure:: csa_layout.png
+.. figure:: csa_layout_base.png
 
    The charge amplifier's layout (``make layout-png``).
 

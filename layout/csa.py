@@ -714,8 +714,15 @@ def filter_field(capacitors):
     return field, nets
 
 
-def amplifier_rows():
+# Input device of each core: model, finger width, length, fingers a row, rows
+INPUT_DEVICES = {
+    "base": ("nfet_01v8", 6.5, 0.15, 64, 8),
+}
+
+
+def amplifier_rows(variant):
     """Modules of csa_amp, as the row under the bus and the row over it"""
+    kind, width, length, fingers, rows = INPUT_DEVICES[variant]
     under = [
         (mim("csa_cdec", 22, 22), {"T": "IBN", "BOT": "VDD"}),
         (mos("csa_ppd", "pfet_01v8", 1, 0.5, [[("Mpd1", 1), ("Mpd2", 1), ("Mpd3", 1), ("Mpd4", 1), ("Mpd8", 1)]]),
@@ -747,7 +754,7 @@ def amplifier_rows():
          joined(fet("Mm1", "gmir", "gmir", "msrc1"), fet("Mm2", "v1", "gmir", "msrc2"), B="VSS")),
         (mos("csa_ncasc", "nfet_01v8_lvt", 10, 0.5, [[("M2", 30)], [("M2", 30)]]),
          joined(fet("M2", "fold", "vcn", "d1"), B="VSS")),
-        (mos("csa_nin", "nfet_01v8", 6.5, 0.15, [[("M1", 64)]] * 8),
+        (mos("csa_nin", kind, width, length, [[("M1", fingers)]] * rows),
          joined(fet("M1", "d1", "IN", "VSS"), B="VSS")),
     ]
     capacitors = [
@@ -813,8 +820,8 @@ def build(name, under, over, ports, floor, right_ports):
     return cell
 
 
-def main(folder):
-    amp_under, amp_over = amplifier_rows()
+def main(folder, variant):
+    amp_under, amp_over = amplifier_rows(variant)
     feedback_under, feedback_over = feedback_rows()
     floor = max(module.height for module, _ in amp_under + feedback_under) + GAP
     amp = build("csa_amp", amp_under, amp_over, AMP_PORTS, floor, True)
@@ -831,4 +838,6 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    if len(sys.argv) != 3 or sys.argv[2] not in INPUT_DEVICES:
+        sys.exit(f"usage: csa.py FOLDER {{{'|'.join(INPUT_DEVICES)}}}")
+    main(*sys.argv[1:])

@@ -165,6 +165,61 @@ An nfet_01v8_lvt of 2080 um by 0.5 um simulated the same way has 1.4 nV/rtHz
 at both frequencies. The specification names nfet_01v8 for the input device,
 so the ENC row stays open with its best figure.
 
+Channel budget for the low-noise core
+-------------------------------------
+
+The ln core replaces the nfet_01v8 input device with an nfet_01v8_lvt and
+shares every other cell with the base. The power row leaves little room: the
+channel draws 1200 uA at tt (supply bench, CSA extracted) against the
+1222 uA that 2.2 mW allows at 1.8 V, so the input device stays near 620 uA
+and every cut in the shared groups has to come from a lever that costs no
+standing current. The table gives each group's current at tt beside its ENC
+at ff_hot, from ``signoff sim signoff/andivo.toml noise --corner
+tt,ss_cold,ff_hot`` on the base with the CSA extracted (commit 26c64d9), and
+the line that the ln variant needs.
+
+=========================================  ========  ==========  =========  =============================================
+Group                                      uA (tt)   base e-     ln line    Lever
+=========================================  ========  ==========  =========  =============================================
+Input device                               620       362         245        nfet_01v8_lvt, smaller gate, same current
+CSA, other devices                         150       126         90         the ln core's lower input capacitance;
+                                                                            more volts across the fold source's
+                                                                            degeneration
+Rf, R_pz and leakage (added)               0         74          60         a longer Rf, the zero kept by unit counts
+R_d and R2                                 0         72          60         lower R_d and R2 with a larger C_d
+Sallen-Key network                         0         97          70         C and C/2 about doubled, R halved
+SK opamp                                   223       105         80         its noise bandwidth
+pzamp                                      121       61          50
+Bias and VREF                              22        16          16
+Buffer (at OUT only)                       55
+Bench reference                            9
+Total                                      1200      428         299
+=========================================  ========  ==========  =========  =============================================
+
+The lines add to 299 e- in quadrature, so the row has no margin, and three
+of them cannot be met by the levers above as they stand:
+
+- The CSA's other devices scale with the total capacitance at IN, about
+  15.3 pF in the base and about 12.5 pF with a 150 um2 lvt gate, so they fall
+  to about 103 e- (estimate) without a circuit change. The largest is the fold
+  source's degeneration resistor (80 e- of the 126 e- at ff_hot), whose noise
+  current is 4kT I/V and falls only with more volts across it, which the fold
+  node's headroom at ss_cold limits.
+- The Sallen-Key network's larger capacitors double the currents that the
+  pzamp sinks and the SK opamp sources on a 160 fC pulse. The SK opamp's
+  source margin is 1.31 at the slowest low-supply crossing today against the
+  1.3 that the output stages must keep, so halving R needs more from its
+  output stage than the power row leaves, and only a smaller step can be
+  tried.
+- Without the SK network and SK opamp lines, and with the other lines met,
+  the estimate is about 315 e- at ff_hot.
+
+The input device's own line rests on single-device runs at 700 uA (224 e- at
+ff_hot), which at 620 uA gives about 238 e- (estimate), and the base's drawn
+device came out 2 to 11 % over its single-device figure. The ln core's
+device is sized from tools/input_noise.py's table, and its measured groups
+replace these estimates in the datasheet.
+
 Noisy fold-cascode gate in the CSA
 ----------------------------------
 

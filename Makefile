@@ -41,13 +41,15 @@ cases: setup
 bench: model extract
 	signoff sim $(CONFIG) $(BENCH) -D variant=$(VARIANT) --corner $(CORNER)
 
-# ENC attempt record: make enc-record ATTEMPT=N STATE="what changed"
+# ENC attempt record: make enc-record VARIANT=base|ln ATTEMPT=N STATE="what changed"
+# The base's records keep their old names, enc_attempt_N.txt.
+RECORD_SUFFIX := $(if $(filter base,$(VARIANT)),,_$(VARIANT))
 enc-record: setup
 	@test -n "$(ATTEMPT)" -a -n "$(STATE)" || { echo "set ATTEMPT and STATE"; exit 1; }
-	$(PYTHON) tools/record.py --bench noise --corners tt,ss_cold,ff_hot \
-		--title "ENC attempt $(ATTEMPT)" --state "$(STATE)" \
-		--command "make enc-record ATTEMPT=$(ATTEMPT) STATE=" \
-		--out doc/records/enc_attempt_$(ATTEMPT).txt
+	$(PYTHON) tools/record.py --bench noise --corners tt,ss_cold,ff_hot --variant $(VARIANT) \
+		--title "ENC attempt $(ATTEMPT), $(VARIANT) variant" --state "$(STATE)" \
+		--command "make enc-record VARIANT=$(VARIANT) ATTEMPT=$(ATTEMPT) STATE=" \
+		--out doc/records/enc_attempt$(RECORD_SUFFIX)_$(ATTEMPT).txt
 
 test: setup
 	$(PYTHON) -m pytest -q tests

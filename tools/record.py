@@ -56,6 +56,7 @@ def errors(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/andivo.toml")
+    parser.add_argument("--variant", default="base", help="the charge amplifier core, base or ln")
     parser.add_argument("--bench", nargs="+", required=True)
     parser.add_argument("--corners", required=True, help="corner names with commas between them")
     parser.add_argument("--title", required=True)
@@ -70,12 +71,14 @@ def main(argv=None):
     if args.command.endswith("STATE="):
         args.command += '"' + args.state.replace('"', '\\"') + '"'
     lines = preamble(HEADER, args.title, args.state, args.command,
-                     f"Each bench run by signoff sim {args.config} BENCH --corner {args.corners} --samples 0.")
+                     f"Each bench run by signoff sim {args.config} BENCH -D variant={args.variant} "
+                     f"--corner {args.corners} --samples 0.")
     missing = 0
     for bench in args.bench:
         work = args.work / f"{args.out.stem}.{bench}"
         print(f"running {bench} at {args.corners}", flush=True)
-        command = ["signoff", "sim", args.config, bench, "--corner", args.corners, "--samples", "0",
+        command = ["signoff", "sim", args.config, bench, "-D", f"variant={args.variant}", "--corner", args.corners,
+                   "--samples", "0",
                    "-j", args.cores, "--out", str(work)]
         result = subprocess.run(command, capture_output=True, text=True)
         verdicts = [line for line in result.stdout.splitlines() if line.startswith("row ")]

@@ -167,11 +167,11 @@ def wakeup(folder, png):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--pulse", type=Path, default=RUNS / "andivo.sim.pulse/spec/pulse",
+    parser.add_argument("--pulse", type=Path, default=RUNS / "andivo-base.sim.pulse/spec/pulse",
                         help="pulse run folder, with one folder a corner")
-    parser.add_argument("--noise", type=Path, default=RUNS / "andivo.sim.noise/spec/noise/tt",
+    parser.add_argument("--noise", type=Path, default=RUNS / "andivo-base.sim.noise/spec/noise/tt",
                         help="noise run folder of corner tt")
-    parser.add_argument("--wakeup", type=Path, default=RUNS / "andivo.sim.wakeup/spec/wakeup/tt",
+    parser.add_argument("--wakeup", type=Path, default=RUNS / "andivo-base.sim.wakeup/spec/wakeup/tt",
                         help="wakeup run folder of corner tt")
     parser.add_argument("--linearity", type=Path, default=Path("doc/records/model_linearity.txt"),
                         help="the model's linearity record (make sweep-linearity)")

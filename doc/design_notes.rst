@@ -739,9 +739,7 @@ one-device wrapper for single elements. With every group frozen the gain is
 the nominal one, and the groups' variances add up to about the full spread
 (1.12 % against 0.98 % on these samples).
 
-=======================  ========
-
-
+=======================  ======================
 Group                    Gain sigma at ss_cold
 =======================  ======================
 R_d and R2               0.97 %
@@ -789,7 +787,7 @@ shunt currents (about 80 pA in all) drop about 0.8 mV along the string. A real
 leakage of that size into VREF would do the same, which is why the bench
 reports OUT's distance from the settled value at 50 us (``out_error_50us_mv``)
 beside the wake-up time. The offset stays inside the wake-up row's 2 mV band.
-=======
+
 Charge amplifier supply path
 ----------------------------
 
@@ -895,7 +893,7 @@ from IBN through an RC to VSS, so that the first stage load pushes v1 with
 VDD, carried IBN's own 0.58 mV of flat supply error into v1 and doubled the
 path at 100 kHz, and the same RC on pgf loads the 12 pF filter and moves the
 fold source.
-=======
+
 Supply ripple through the shaper opamp's output source
 ------------------------------------------------------
 

@@ -14,8 +14,10 @@ Xnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=8 ad=0.65 as=0.65 pd=5.08 ps=
 * sink gate filter, 300 kOhm and 12 pF, corner near 45 kHz
 Xrf nb ng VSS sky130_fd_pr__res_high_po w=0.35 l=300
 
-* Use a pmos in accumulation with its n-well on VSS: an nfet with source, drain and
-* body on VSS shows only its overlap capacitance in the kit's .ac model.
+* pmos in accumulation, n-well, source and drain on VSS, about 12 pF
+* An nfet with its gate on ng would serve as well: one 30 x 20 um nfet_01v8 at 0.82 V gives
+* 4.4 pF at 1 MHz at tt, its cgg. The 21 fF once read for it was not reproduced with the gate
+* on the node (see the design notes).
 Xcf VSS ng VSS VSS sky130_fd_pr__pfet_01v8 w=25 l=20 m=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * filter bypass while RST holds, so that the sink starts with the bias

@@ -678,12 +678,32 @@ An nfet as a filter capacitor
 -----------------------------
 
 The first sink filter used two nfet_01v8 devices of 30 by 20 um as its
-capacitor, with source, drain and body on VSS and the gate at 0.82 V. The
-operating point reports 2.5 pF for each, but in a 1 MHz .ac at tt one device
-gives 21 fF, only its overlap capacitance, and the filter's corner came out near 2 MHz
-instead of 200 kHz. A pfet of the same form in accumulation (gate on the
-filtered node, n-well, source and drain on VSS) gives 7.9 fF/um2 in the same
-run, so the filter capacitor is such a pfet.
+capacitor, meant to have source, drain and body on VSS and the gate on the
+filtered node at 0.82 V. In that scratch deck the operating point reported
+2.5 pF for each, one device read 21 fF in a 1 MHz .ac at tt, and the filter's
+corner came out near 2 MHz instead of 200 kHz. A pfet in accumulation (gate on
+the filtered node, n-well, source and drain on VSS) gave 7.9 fF/um2 in the
+same run, and the filter capacitor is such a pfet. The scratch deck was not
+kept, so its connections and the node's DC level in it cannot be checked now.
+
+The kit's .ac model does not reduce such an nfet to its overlap. A one-device
+deck at tt (the model files that signoff loads, ngspice) with one 30 by 20 um
+nfet_01v8, source, drain and body at 0 V and the gate at 0.82 V from an ideal
+source gives 4.41 pF at 1 MHz, equal to its operating point's cgg of 4.39 pF.
+With 300 kOhm of res_high_po (0.35 by 300 um) in front of the gate the corner
+is at 120 kHz, as expected. The capacitance follows the gate's DC level, and
+cgg is 3.42 pF at 0.5 V, 2.07 pF at 0.3 V and 1.30 pF at 0 V, the level at
+which the power-down clamp holds the node. The same deck reads 21.3 fF at
+1 MHz only when the node is on the drain and the gate, source and body are at
+0 V, so a pin order that put the filtered node on a drain would explain the
+first reading.
+
+In a copy of the present buffer with two such nfets in place of the pfet
+(buffer alone, 10 uA into IBN, PD and RST low, IN at 1.4 V, tt), the filtered
+node sits at 0.93 V and the filter's corner is at 58 kHz, against 44 kHz with
+the pfet. An nfet on its gate would therefore serve here too. The pfet stays,
+because it is the device that the buffer's noise and supply figures were
+measured with.
 
 VREF filter bypass released with RST
 ------------------------------------

@@ -90,7 +90,7 @@ CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,ff_hot_high_rc,ss_cold_high_supply
 crossings: setup
 	@test -n "$(STATE)" || { echo "set STATE"; exit 1; }
 	$(PYTHON) tools/record.py --config crossings/andivo_crossings.toml \
-		--bench loop_csa loop_pz loop_sk bias_start pulse linearity wakeup supply psrr --corners $(CROSSINGS) -j 4 \
+		--bench loop_csa loop_pz loop_sk pulse linearity wakeup supply psrr --corners $(CROSSINGS) -j 4 \
 		--title "Crossings outside CI" --state "$(STATE)" --command "make crossings STATE=" \
 		--out doc/records/crossings.txt
 

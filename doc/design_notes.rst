@@ -32,7 +32,7 @@ VREF bypass did not conduct near VSS
 The first bias block bypassed the VREF filter with a PMOS alone. VREF starts
 from VSS on release of power-down, and a PMOS whose source is near VSS has no
 gate drive, so the 90 kOhm and 30 pF filter set the settling (VREF at 38 % of
-its final value 1 us after release, ``bias_start`` at tt). The bypass is now a
+its final value 1 us after release, bias start-up bench at tt). The bypass is now a
 transmission gate, and VREF is within 0.02 mV of its final value when RST falls
 at every corner.
 

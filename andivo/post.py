@@ -25,6 +25,8 @@ OUT_RANGE = (0.3, 1.3)
 BASELINE_DRIFT = 200.0
 CSA_OUT_RANGE = (0.3, 1.2)
 SETTLED_DRIFT = 0.1e-3
+SUPPLY_QUIET = 20e-6
+SUPPLY_STEP = 1e-3
 
 LEAKAGE_AMPS = 1e-9
 
@@ -385,7 +387,14 @@ def wakeup(folder):
         emit(f"{name}_error_end_mv", 1e3 * (float(node[-1]) - settled[name]))
     at_reset = read_figures(folder / "run.log", ("in_at_rst_v",))["in_at_rst_v"]
     emit("in_error_at_rst_mv", 1e3 * (at_reset - settled["in"]))
+    # supply settling, refused if the current alternates from one time step to the next
     final = float(supply[-1])
+    late = time >= time[-1] - SUPPLY_QUIET
+    step = float(np.max(np.abs(np.diff(supply[late]))))
+    emit("supply_step_ua", step * 1e6)
+    if step > SUPPLY_STEP * abs(final):
+        raise MeasurementError(f"i(VDD) moves by up to {step * 1e6:.3g} uA from one time step to the next "
+                               f"over the last {SUPPLY_QUIET * 1e6:g} us, so its settling is not measured")
     emit("supply_settle_us", measure.settling_time(time, supply, PD_RELEASE, abs(final) * 0.02) * 1e6)
     time, currents = load(folder / "wakeup_bias.txt", 4)
     settle = [measure.settling_time(time, current, PD_RELEASE, abs(float(current[-1])) * 0.02) for current in currents]

@@ -26,6 +26,9 @@ set settling
 set num_threads=1
 
 * wake up from power-down
+* Use gear: under trapezoidal integration the current of every capacitor on the ideal VDD
+* alternates from one step to the next, by about 12 uA at tt, and hides the supply's settling.
+option method=gear
 save v(vdd) v(out) v(in) v(xdut.rst) v(xdut.csa_out) i(VDD)
 + @m.xdut.xbias.xmcsa.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmpz.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbias.xmsk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmbuf.msky130_fd_pr__nfet_01v8[id]
@@ -43,7 +46,7 @@ echo "in_at_rst_v = $&in_at_rst"
 * continue the powered channel for 200 ms from the wake-up's last state, for the final values
 * A drift slower than the 100 us record, such as a slow filter's, would otherwise pass. The
 * deck is read again with every node held at its last value, PD stays low, and gear
-* integration takes the long steps.
+* integration takes the long steps, set again because the deck is a new circuit.
 wrnodev wakeup_end.ic
 echo "* wakeup continued to the settled state" > wakeup_settle.sp
 echo ".include run.sp" >> wakeup_settle.sp

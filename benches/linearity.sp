@@ -10,10 +10,13 @@ RBIAS vdd ibias 120k
 VPD pd_drive 0 PULSE(0 0 0 1n 1n 1 2)
 RPD pd_drive pd 1k
 
+* detector capacitance, 10 pF unless a run sets it
+.param cdet=10p
+
 * detector with a 2 ns impulse or a 430 ns triangle out of IN
 * Each shape is 1 fC through a sense source, and a current-controlled source scales it to the
 * charge, so that the charge is altered without a reset, which would drop the settled state.
-Cdet in 0 10p
+Cdet in 0 {cdet}
 Ileak in 0 1n
 Iimp_unit imp_unit 0 PWL(0 0 1u 0 1.0001u {1f/2n} 1.002u {1f/2n} 1.0021u 0)
 Vimp_sense 0 imp_unit 0

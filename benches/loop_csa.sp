@@ -12,10 +12,13 @@ VPDB pdb 0 {vdd}
 VRST rst 0 0
 VREF vref 0 {0.79*vdd}
 
+* detector capacitance, 10 pF unless a run sets it
+.param cdet=10p
+
 * Charge amplifier with its real load, loop closed
 * The PZ network returns to VREF, which stands in for the pzamp's virtual ground, so R2 sits idle.
 IBN ibn 0 {(vdd-0.6)/120k}
-Cdet in 0 10p
+Cdet in 0 {cdet}
 Ileak in 0 1n
 Xcsa in csa_out rst pd pdb ibn vdd 0 csa
 Iout 0 csa_out dc 0 ac 1
@@ -23,7 +26,7 @@ Xpz csa_out vref vref 0 pznet
 
 * Same circuit with the loop opened between amplifier and feedback network
 IBNL ibnl 0 {(vdd-0.6)/120k}
-CdetL inl 0 10p
+CdetL inl 0 {cdet}
 IleakL inl 0 1n
 Vsense inl inal 0
 Xamp inal ao rst pd pdb ibnl vddl 0 csa_amp
@@ -81,7 +84,8 @@ meas ac cin_1m find cin at=1e6
 let cu = -imag(ac1.i(vunit))/(2*pi*frequency)*1e15
 meas ac cu_1m find cu at=1e6
 let pm_open = 180 + ph_open
-let ctot = cin_1m + 10 + cu_1m/1000
+let cdet_pf = @cdet[capacitance] * 1e12
+let ctot = cin_1m + cdet_pf + cu_1m/1000
 set pm_open = $&pm_open
 set fc_open = $&fc_open
 set t_open = $&t_open_1k
@@ -92,6 +96,7 @@ set rout = $&rout_1m
 set cin = $&cin_1m
 set cu = $&cu_1m
 set ctot = $&ctot
+set cdet = $&cdet_pf
 
 * Repeat with RST closed
 let vsupply = op1.v(vdd)
@@ -132,5 +137,6 @@ echo "rout_1mhz_ohm = $rout"
 echo "input_capacitance_pf = $cin"
 echo "unit_c_ff = $cu"
 echo "total_input_capacitance_pf = $ctot"
+echo "detector_capacitance_pf = $cdet"
 .endc
 .end

@@ -10,8 +10,11 @@ RBIAS vdd ibias 120k
 VPD pd_drive 0 PULSE(0 0 0 1n 1n 1 2)
 RPD pd_drive pd 1k
 
+* detector capacitance, 10 pF unless a run sets it
+.param cdet=10p
+
 * detector with an 80 fC impulse; Iimp is also the noise input
-Cdet in 0 10p
+Cdet in 0 {cdet}
 Ileak in 0 1n
 Iimp in 0 dc 0 ac 1 PWL(0 0 1u 0 1.0001u {80f/2n} 1.002u {80f/2n} 1.0021u 0)
 

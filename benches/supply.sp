@@ -10,8 +10,11 @@ RBIAS vdd ibias 120k
 VPD pd_drive 0 PWL(0 0 10u 0 10.001u {vdd})
 RPD pd_drive pd 1k
 
+* detector capacitance, 10 pF unless a run sets it
+.param cdet=10p
+
 * detector at rest
-Cdet in 0 10p
+Cdet in 0 {cdet}
 Ileak in 0 1n
 
 XDUT in out pd ibias vdd 0 andivo
@@ -20,7 +23,7 @@ CADC out 0 2p
 * the same blocks joined at the top of the deck on their own supply, active, for each block's current
 VDDS vdds 0 {vdd}
 RBIASS vdds ibias_s 120k
-Cdet_s in_s 0 10p
+Cdet_s in_s 0 {cdet}
 Ileak_s in_s 0 1n
 Xbias_s ibias_s 0 pdb_s rst_s vref_s ib_csa_s ib_pz_s ib_sk_s ib_buf_s vdds 0 bias
 Xcsa_s in_s csa_out_s rst_s 0 pdb_s ib_csa_s vdds 0 csa

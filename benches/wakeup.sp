@@ -10,8 +10,11 @@ RBIAS vdd ibias 120k
 VPD pd_drive 0 PWL(0 {vdd} 5u {vdd} 5.001u 0)
 RPD pd_drive pd 1k
 
+* detector capacitance, 10 pF unless a run sets it
+.param cdet=10p
+
 * detector at rest
-Cdet in 0 10p
+Cdet in 0 {cdet}
 Ileak in 0 1n
 
 XDUT in out pd ibias vdd 0 andivo

@@ -20,7 +20,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VARIANTS := base
 
 .PHONY: all setup tables cases bench test model sweeps sweep-linearity sweep-noise sweep-temperature layout extract layout-png \
-	plots signoff check clean enc-record crossings
+	plots signoff check clean enc-record crossings detector-record
 
 all: check
 
@@ -50,6 +50,13 @@ enc-record: setup
 		--title "ENC attempt $(ATTEMPT), $(VARIANT) variant" --state "$(STATE)" \
 		--command "make enc-record VARIANT=$(VARIANT) ATTEMPT=$(ATTEMPT) STATE=" \
 		--out doc/records/enc_attempt$(RECORD_SUFFIX)_$(ATTEMPT).txt
+
+# ENC against detector capacitance at tt, with the CSA loop's margin and the gain beside each point,
+# for every core in VARIANTS: make detector-record VARIANTS="base ln"
+detector-record: setup extract
+	$(PYTHON) tools/detector.py --variants $(VARIANTS) \
+		--command "make detector-record VARIANTS=\"$(VARIANTS)\"" \
+		--out doc/records/enc_detector_capacitance.txt
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -981,3 +981,34 @@ active power is 2.16 mW at tt (supply bench). At the crossing of ss, -40 C,
 1.71 V and low passives, the first-stage slew margin rose from 1.27 to 1.32,
 and the source margin fell from 1.74 to 1.31, close to its 1.3 (linearity
 bench on the crossings configuration).
+
+Supply current alternating in the wake-up bench
+-----------------------------------------------
+
+Under ngspice's default trapezoidal integration, the wakeup bench's i(VDD)
+swung between 1193.2 and 1205.9 uA from one 20 ns step to the next at tt, long
+after the channel had settled, so its ``supply_settle_us`` could not be
+trusted. The alternation is the trapezoidal rule's own: the current of every
+capacitor that sits on the ideal VDD source repeats its last step's error
+with the opposite sign and is never damped. The nodes themselves do not move.
+
+The wake-up transient now runs with ``method=gear``, as the 200 ms
+continuation already did. The largest step-to-step change of i(VDD) over the
+last 20 us of the record fell from 11.9 uA to 3.3e-5 uA at tt, and the post
+script now refuses the supply's settling when that change exceeds 0.1 % of
+the final current. With gear the bench gives the following (CSA extracted,
+other blocks schematic). Its run time at tt stayed at 32 s.
+
+=========  ==============  ==============  ====================
+Corner     wakeup_us       startup_us      supply_settle_us
+=========  ==============  ==============  ====================
+tt         16.0            3.12            32.4
+ss_cold    19.6            8.70            37.8
+ff_hot     13.6            2.23            28.4
+=========  ==============  ==============  ====================
+
+At tt the trapezoidal run had given 16.0 us and 3.13 us for the two rows.
+Note that the supply's settling is not the bias start-up. At tt i(VDD) climbs
+steadily to 1265 uA and drops to 1192 uA at 32.4 us after release, and at
+each corner the figure coincides with the fall of the VREF bypass's timer
+(32, 38 and 28 us after release, from the note on that timer above).

@@ -8,7 +8,7 @@ import detector  # noqa: E402
 
 
 def point(capacitance, enc, open_deg=60.0, closed_deg=55.0):
-    return {"cdet_pf": capacitance, "enc_e": enc, "margin_open_deg": open_deg, "margin_closed_deg": closed_deg,
+    return {"cdet_pf": capacitance, "enc_electrons": enc, "margin_open_deg": open_deg, "margin_closed_deg": closed_deg,
             "crossover_mhz": 17.0, "gain_mv_per_fc": 2.45}
 
 
@@ -50,8 +50,8 @@ def test_missing_figure_fails():
 
 def test_missing_enc_fails_even_when_excluded():
     points = line((5, 10, 20)) + [point(0, None, closed_deg=30.0)]
-    del points[-1]["enc_e"]
-    with pytest.raises(detector.FitError, match="lacks enc_e"):
+    del points[-1]["enc_electrons"]
+    with pytest.raises(detector.FitError, match="lacks enc_electrons"):
         detector.fit(points)
 
 

@@ -18,7 +18,7 @@ LEAST_MARGIN_DEG = 45.0
 
 # Record columns and the bench figure behind each
 COLUMNS = (
-    ("enc_e", "noise", "enc_electrons"),
+    ("enc_electrons", "noise", "enc_electrons"),
     ("margin_open_deg", "loop_csa", "phase_margin_rst_open_deg"),
     ("margin_closed_deg", "loop_csa", "phase_margin_rst_closed_deg"),
     ("crossover_mhz", "loop_csa", "crossover_rst_open_mhz"),
@@ -56,7 +56,7 @@ def fit(points, least_margin=LEAST_MARGIN_DEG):
     if len({point["cdet_pf"] for point in used}) < 2:
         raise FitError(f"fewer than two detector capacitances have a margin of at least {least_margin:g} deg, so no line is fitted")
     capacitance = np.array([point["cdet_pf"] for point in used], dtype=float)
-    enc = np.array([point["enc_e"] for point in used], dtype=float)
+    enc = np.array([point["enc_electrons"] for point in used], dtype=float)
     slope, intercept = np.polyfit(capacitance, enc, 1)
     return float(slope), float(intercept), [point["cdet_pf"] for point in used]
 
@@ -116,11 +116,13 @@ def run_point(config, variant, capacitance, work, cores, schematic):
 
 
 def table(points, least_margin=LEAST_MARGIN_DEG):
-    lines = ["cdet_pf  " + "  ".join(name for name, _, _ in COLUMNS) + "  fitted"]
+    """One line a point, in columns as wide as their names."""
+    names = ["cdet_pf", *(name for name, _, _ in COLUMNS), "fitted"]
+    lines = ["  ".join(names)]
     for point in points:
         fitted = "yes" if margin(point) >= least_margin else f"no, margin under {least_margin:g} deg"
-        cells = [f"{point['cdet_pf']:g}"] + [f"{point[name]:.5g}" for name, _, _ in COLUMNS] + [fitted]
-        lines.append("  ".join(cells))
+        cells = [f"{point['cdet_pf']:g}", *(f"{point[name]:.5g}" for name, _, _ in COLUMNS)]
+        lines.append("  ".join(cell.ljust(len(name)) for cell, name in zip(cells, names)) + "  " + fitted)
     return lines
 
 
@@ -144,7 +146,7 @@ def main(argv=None):
                             f"Each point run by signoff sim {args.config} {' '.join(BENCHES)} -D variant=VARIANT "
                             f"--corner tt --samples 0 --at cdet=C.")
     lines += [f"The line is fitted over the points whose CSA loop margin, the worse of RST open and closed, "
-              f"is at least {LEAST_MARGIN_DEG:g} deg. enc_e is at the shaper output, gain_mv_per_fc at OUT.", ""]
+              f"is at least {LEAST_MARGIN_DEG:g} deg. enc_electrons is at the shaper output, crossover_mhz is the loop's with RST open, and gain_mv_per_fc is at OUT.", ""]
 
     try:
         for variant in args.variants:

@@ -54,7 +54,8 @@ def fit(points, least_margin=LEAST_MARGIN_DEG):
         check_point(point)
     used = [point for point in points if margin(point) >= least_margin]
     if len({point["cdet_pf"] for point in used}) < 2:
-        raise FitError(f"fewer than two detector capacitances have a margin of at least {least_margin:g} deg, so no line is fitted")
+        raise FitError(f"fewer than two detector capacitances have a margin of at least {least_margin:g} deg, "
+                       "so no line is fitted")
     capacitance = np.array([point["cdet_pf"] for point in used], dtype=float)
     enc = np.array([point["enc_electrons"] for point in used], dtype=float)
     slope, intercept = np.polyfit(capacitance, enc, 1)
@@ -130,7 +131,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/andivo.toml")
     parser.add_argument("--variants", nargs="+", default=["base"], help="charge amplifier cores")
-    parser.add_argument("--capacitances", default=",".join(map(str, CAPACITANCES_PF)), help="pF, with commas between them")
+    parser.add_argument("--capacitances", default=",".join(map(str, CAPACITANCES_PF)),
+                        help="pF, with commas between them")
     parser.add_argument("--schematic", action="store_true", help="simulate every block from its schematic")
     parser.add_argument("--command", required=True, help="the command that makes this record")
     parser.add_argument("--out", required=True, type=Path)
@@ -146,7 +148,8 @@ def main(argv=None):
                             f"Each point run by signoff sim {args.config} {' '.join(BENCHES)} -D variant=VARIANT "
                             f"--corner tt --samples 0 --at cdet=C.")
     lines += [f"The line is fitted over the points whose CSA loop margin, the worse of RST open and closed, "
-              f"is at least {LEAST_MARGIN_DEG:g} deg. enc_electrons is at the shaper output, crossover_mhz is the loop's with RST open, and gain_mv_per_fc is at OUT.", ""]
+              f"is at least {LEAST_MARGIN_DEG:g} deg. enc_electrons is at the shaper output, crossover_mhz is "
+              f"the loop's with RST open, and gain_mv_per_fc is at OUT.", ""]
 
     try:
         for variant in args.variants:

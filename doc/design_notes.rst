@@ -1012,3 +1012,21 @@ Note that the supply's settling is not the bias start-up. At tt i(VDD) climbs
 steadily to 1265 uA and drops to 1192 uA at 32.4 us after release, and at
 each corner the figure coincides with the fall of the VREF bypass's timer
 (32, 38 and 28 us after release, from the note on that timer above).
+
+Loop margin without a detector
+------------------------------
+
+The charge amplifier is compensated for about 15 pF at IN, and its crossover
+moves up as the detector capacitance falls. With no detector (5.25 pF at IN)
+the loop crosses over at 46 MHz with RST open and has 36.9 deg of margin with
+RST open and 33.6 deg with RST closed, under the 45 deg of the stable_csa row.
+At 5 pF it has 53.7 deg and crosses over at 24 MHz (loop_csa, tt, CSA
+extracted, other blocks schematic, doc/records/enc_detector_capacitance.txt).
+
+.noise is linear, so it still integrates the ringing loop into a finite ENC
+(210 e- at 0 pF), and that point would pull the fitted line's intercept down.
+``make detector-record`` therefore prints such a point and leaves it out of the
+fit. Over 5, 10, 20 and 33 pF the base variant's ENC at tt follows
+170 e- + 22.0 e-/pF, and the gain at OUT stays within 2.443 to 2.457 mV/fC
+from 0 to 33 pF. The channel is judged stable from 5 to 33 pF of detector
+capacitance. The CI rows keep the 10 pF detector.

@@ -1028,5 +1028,6 @@ extracted, other blocks schematic, doc/records/enc_detector_capacitance.txt).
 ``make detector-record`` therefore prints such a point and leaves it out of the
 fit. Over 5, 10, 20 and 33 pF the base variant's ENC at tt follows
 170 e- + 22.0 e-/pF, and the gain at OUT stays within 2.443 to 2.457 mV/fC
-from 0 to 33 pF. The channel is judged stable from 5 to 33 pF of detector
-capacitance. The CI rows keep the 10 pF detector.
+from 0 to 33 pF. At tt the margin holds from 5 to 33 pF of detector
+capacitance. The record runs tt only, so the other corners are not covered by
+it. The CI rows keep the 10 pF detector.

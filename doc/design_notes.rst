@@ -33,8 +33,11 @@ The first bias block bypassed the VREF filter with a PMOS alone. VREF starts
 from VSS on release of power-down, and a PMOS whose source is near VSS has no
 gate drive, so the 90 kOhm and 30 pF filter set the settling (VREF at 38 % of
 its final value 1 us after release, bias start-up bench at tt). The bypass is now a
-transmission gate, and VREF is within 0.02 mV of its final value when RST falls
-at every corner.
+transmission gate. The 0.02 mV that this note once gave for VREF's distance
+from its final value when RST falls belongs to the first bias block: with the
+later 27 MOhm filter and its own bypass edge, the last bias start-up run (before
+that bench was removed) printed 0.99, 0.96 and 1.18 mV at tt, ss_cold and
+ff_hot against VREF at 35 us, and the wakeup bench judges what reaches OUT.
 
 Power-down leakage of the divider switch
 ----------------------------------------

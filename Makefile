@@ -20,7 +20,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VARIANTS := base
 
 .PHONY: all setup tables cases bench test model sweeps sweep-linearity sweep-noise sweep-temperature layout extract layout-png \
-	plots signoff check clean enc-record crossings
+	plots signoff check clean enc-record crossings input-noise
 
 all: check
 
@@ -34,6 +34,10 @@ $(VENV)/installed: requirements.txt
 
 tables: setup
 	$(PYTHON) tools/gmid.py --corner tt --temp 27 --out tables
+
+# Input device noise and ENC for both cores' candidates
+input-noise: setup
+	$(PYTHON) tools/input_noise.py
 
 cases: setup
 	PYTHONPATH=. $(PYTHON) tests/cases/make_cases.py

@@ -32,6 +32,11 @@ Vinj co ao dc 0 ac 0
 Iinj 0 co dc 0 ac 0
 XpzL co vref vref 0 pznet
 
+* Start the operating point near the charge amplifier's idle level. Source stepping can
+* otherwise settle on a false solution of the res_xhigh_po string, with IN near -1 V
+* and CSA_OUT above VDD, whose loop gain never crosses 0 dB.
+.nodeset v(in)=0.55 v(csa_out)=0.57 v(inl)=0.55 v(co)=0.57 v(ao)=0.57
+
 * Feedback capacitor unit alone
 Vunit unit 0 dc 0 ac 0
 Xcu unit 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1

@@ -17,7 +17,7 @@ VARIANT ?= base
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Charge amplifier cores: base (nfet_01v8 input device, as specified) and ln (nfet_01v8_lvt)
-VARIANTS := base
+VARIANTS := base ln
 
 .PHONY: all setup tables cases bench test model sweeps sweep-linearity sweep-noise sweep-temperature layout extract layout-png \
 	plots signoff check clean enc-record crossings input-noise

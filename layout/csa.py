@@ -717,6 +717,7 @@ def filter_field(capacitors):
 # Input device of each core: model, finger width, length, fingers a row, rows
 INPUT_DEVICES = {
     "base": ("nfet_01v8", 6.5, 0.15, 64, 8),
+    "ln": ("nfet_01v8_lvt", 6.5, 0.15, 64, 2),
 }
 
 

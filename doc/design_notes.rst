@@ -908,3 +908,61 @@ active power is 2.16 mW at tt (supply bench). At the crossing of ss, -40 C,
 1.71 V and low passives, the first-stage slew margin rose from 1.27 to 1.32,
 and the source margin fell from 1.74 to 1.31, close to its 1.3 (linearity
 bench on the crossings configuration).
+
+False operating point of the loop bench on the low-noise core
+-------------------------------------------------------------
+
+With the low-noise core extracted, ``loop_csa`` at ff_hot gave no phase margin
+with RST open (``signoff run signoff/csa.toml -D variant=ln``). Source stepping
+had settled on a solution with IN at -1.01 V and CSA_OUT at 1.99 V, above the
+1.89 V supply, with the input device and its cascode off and the fold mirror's
+diode taking the whole fold current. The loop gain at 1 kHz read -247 dB, so it
+never crossed 0 dB. This is the res_xhigh_po string's false solution (see
+"False operating point of res_xhigh_po"), since no real current flows through
+Rf with 3 V across it. Each ``ac`` run repeats the operating point, and in a
+rerun of the same deck outside signoff the first ``op`` was right while the
+``ac`` that followed fell into the false state. The schematic and the base core
+converged at every corner.
+
+The transient operating point of the channel decks does not suit this bench,
+because the open-loop copy of the CSA does not settle in 200 us. The deck now
+sets a ``.nodeset`` on IN, CSA_OUT and the split loop's nodes near the idle
+level (0.55 and 0.57 V). The phase margin is then 57.5, 62.8 and 52.0 deg at
+tt, ss_cold and ff_hot with the low-noise core extracted, and 58.3, 65.3 and
+52.0 deg with the base core extracted, where the bench was already right.
+
+Noise of the low-noise core
+---------------------------
+
+``tools/input_noise.py`` sweeps the input device alone, with its drain held at
+0.25 V, where the input cascode holds it in the channel. The nfet_01v8
+reference at 0.15 um, 500 um2 and 700 uA gives 333 to 363 e- at ff_hot, about
+6 % over the plan's 315 to 342 e-, which were taken at a drain of 0.6 V. With
+``--vds 0.6`` the script gives 305 to 331 e-. At 620 uA and 0.25 V it gives
+342 to 372 e-, and the channel's own input device share at ff_hot (362 e-) lies
+in that range.
+
+The nfet_01v8_lvt has a flat minimum at 0.15 um between 80 and 125 um2 (218 to
+225 e- at ff_hot, 180 to 186 e- at tt, at 620 uA). The core uses 125 um2 (128
+fingers of 6.5 um), whose flicker density at 1 kHz is lower (9.3 against
+11.6 nV/rtHz at ff_hot). Lengths up to 0.25 um come within a few electrons of
+it, and 0.35 and 0.5 um are worse at every area.
+
+Because the smaller gate runs at four times the base's current density, IN
+idles only 2 to 15 mV lower than in the base (0.558, 0.652 and 0.466 V at tt,
+ss_cold and ff_hot), not 0.1 V lower. The input drain keeps its 0.26 V against
+a saturation voltage of 44 to 70 mV, so the cascode's gate replica, the reset
+path and the clamp keep the base's sizes. The input capacitance falls from 4.6
+to 1.2 pF, and the loop's crossover rises from 17.3 to 21.0 MHz at tt on the
+schematic with 1.6 pF of Miller capacitance, at 56 to 68 deg of margin, so Cc
+also stays.
+
+The ENC row is still missed at ff_hot. The noise bench with the core extracted
+gives 268, 228 and 318 e- at tt, ss_cold and ff_hot. At ff_hot the input
+device is 233 e- and the rest of the channel 216 e- in quadrature (SK opamp
+105, the CSA's other devices 106, SK network 97, PZ network 72, pzamp 61),
+against the 189 e- that 300 e- leaves beside the input device. The CSA's other
+devices are led by the fold source's degeneration resistor (72 e- on the
+schematic). Its noise current falls only with more volts across it, which
+takes the bias diode and every copy of it to a larger drop too, and that was not
+done here. The shared lines of the channel's rebudget must close the rest.

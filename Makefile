@@ -17,10 +17,10 @@ VARIANT ?= base
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Charge amplifier cores: base (nfet_01v8 input device, as specified) and ln (nfet_01v8_lvt)
-VARIANTS := base
+VARIANTS := base ln
 
 .PHONY: all setup tables cases bench test model sweeps sweep-linearity sweep-noise sweep-temperature layout extract layout-png \
-	plots signoff check clean enc-record crossings detector-record
+	plots signoff check clean enc-record crossings detector-record input-noise
 
 all: check
 
@@ -34,6 +34,10 @@ $(VENV)/installed: requirements.txt
 
 tables: setup
 	$(PYTHON) tools/gmid.py --corner tt --temp 27 --out tables
+
+# Input device noise and ENC for both cores' candidates
+input-noise: setup
+	$(PYTHON) tools/input_noise.py
 
 cases: setup
 	PYTHONPATH=. $(PYTHON) tests/cases/make_cases.py

@@ -1092,3 +1092,77 @@ devices are led by the fold source's degeneration resistor (72 e- on the
 schematic). Its noise current falls only with more volts across it, which
 takes the bias diode and every copy of it to a larger drop too, and that was not
 done here. The shared lines of the channel's rebudget must close the rest.
+
+Shaper opamp fold-source degeneration
+-------------------------------------
+
+The shaper opamp's group at ff_hot is 104.9 e- in the low-noise variant
+(noise bench, ``-D variant=ln``, CSA extracted). Its input pair gives about
+72 e-, and the largest of the other generators are the fold sources (Xp3
+35.5 e-, Xp4 28.3 e-), nearly all thermal. A degeneration of 0.2 V at tt was
+tried on them, with one 40 kOhm res_high_po unit (w=1, l=122) for each 5 uA
+finger on Xp3, Xp4, the bias diode Xpb, its copy Xpn and the y offset
+sources, and Xrc lengthened from 150 to 234 um so that the cascode gate's drop
+still sets the fold sources' VSD. It was not kept, because it made the supply
+rejection and the output source margin at the slow crossing worse.
+
+With pfet_01v8 cascodes the longer Xrc put vbc at 0.10 V at ss_cold and the
+fold sources in triode (VSD 0.154 V against a saturation voltage of 0.185 V),
+because the fold node cannot fall below the cascode's VSG of about 1.27 V
+plus the 0.15 V that Xnc needs. The attempt therefore used pfet_01v8_lvt for
+Xp5, Xp6 and Xpc, which lifted vbc to 0.44 V at ss_cold and left the fold
+sources at 0.25 V of VSD, as before.
+
+The noise fell as expected. The two fold sources went from 35.5 and 28.3 e-
+to 24.0 and 19.2 e- (resistor and device together), the opamp's group from
+104.9 to 99.4 e-, and the channel from 317.8 to 315.3 e- at ff_hot. The other
+rows held (base variant, CSA extracted): loop_sk 83.5, 83.8 and 79.7 deg;
+pulse at tt 2.456 mV/fC, 154.6 ns, shape error at most 1.88 % and tail at
+most 0.22 % under mismatch; INL at most 0.32 %, with the lowest source and
+slew margins 1.79 and 1.67 at ff_hot; active power 2.159 mW.
+
+Two rows got worse. At the crossing of ss, -40 C, 1.71 V and low passives,
+the source margin fell to 1.19 (slew margin 1.31, INL 0.44 %, loop_sk
+81.8 deg), because the degenerated y offset sources sit in triode and y now
+stands 0.21 to 0.24 V below VDD instead of 0.15 V. The supply rejection fell
+at low frequency (psrr bench, dB at 10 kHz, 100 kHz, 1 MHz and 5 MHz):
+
+=========  ==========================  ==========================
+Corner     Before                      Degenerated, lvt cascodes
+=========  ==========================  ==========================
+tt         70.6 / 42.6 / 23.2 / 29.7   65.7 / 41.7 / 23.1 / 29.6
+ss_cold    49.2 / 52.2 / 29.0 / 31.2   47.0 / 50.1 / 29.0 / 31.3
+ff_hot     65.6 / 37.5 / 18.7 / 26.6   54.1 / 36.9 / 18.5 / 26.7
+=========  ==========================  ==========================
+
+A scratch deck with the ripple on the shaper's supply alone separates the
+opamp's own path. At ff_hot it gave the following at OUT, in dB for 1 V of
+ripple at 10 kHz, 100 kHz and 1 MHz:
+
+======================================================  ==========================
+Opamp                                                   Own path
+======================================================  ==========================
+before                                                  -57.5 / -71.9 / -38.2
+degenerated, lvt cascodes                               -49.8 / -56.9 / -36.6
+lvt cascodes alone, Xrc at 150 um                       -53.4 / -74.5 / -37.3
+degenerated, pfet_01v8 cascodes, Xrc at 150 um          -58.9 / -70.6 / -36.9
+degenerated, lvt cascodes 2 um long                     -53.6 / -63.3 / -36.8
+degenerated, lvt cascodes, fold mirror twice as wide    -61.4 / -69.3 / -37.3
+======================================================  ==========================
+
+The fold mirror's diode node carries the common-mode ripple of the fold
+currents (0.41 to 0.69 V per volt at 10 kHz), and the lvt cascode passes more
+of it to its fold node than the pfet_01v8 cascode does. The two fold nodes
+then ripple differently (0.089 V per volt against 0.012 before), and the input
+pair's output conductance turns that into an input offset. The degeneration
+with pfet_01v8 cascodes keeps the path but fails the headroom at ss_cold, and
+the wider mirror raised the opamp's group to 103.4 e-, above where it started.
+
+Two other levers were measured on the same noise bench at ff_hot. A larger
+output load capacitor (36, 40 and 50 pF against 30 pF) lowered the opamp's
+group to 95.1, 93.0 and 88.7 e-, but it slows the loop, so the input device
+and the Sallen-Key network rose and the channel stayed at 315.4, 315.8 and
+315.3 e-. The shape error at ff_hot rose from 1.81 to 2.30, 2.71 and 4.33 %.
+A 6 kOhm nulling resistor (4 kOhm now) raised the group to 109.6 e-, since the
+faster loop widens the noise band. The opamp's noise beyond its input pair
+is set by the fold node's headroom and by the loop's bandwidth.

@@ -1158,11 +1158,12 @@ pair's output conductance turns that into an input offset. The degeneration
 with pfet_01v8 cascodes keeps the path but fails the headroom at ss_cold, and
 the wider mirror raised the opamp's group to 103.4 e-, above where it started.
 
-Two other levers were measured on the same noise bench at ff_hot. A larger
-output load capacitor (36, 40 and 50 pF against 30 pF) lowered the opamp's
-group to 95.1, 93.0 and 88.7 e-, but it slows the loop, so the input device
-and the Sallen-Key network rose and the channel stayed at 315.4, 315.8 and
-315.3 e-. The shape error at ff_hot rose from 1.81 to 2.30, 2.71 and 4.33 %.
-A 6 kOhm nulling resistor (4 kOhm now) raised the group to 109.6 e-, since the
-faster loop widens the noise band. The opamp's noise beyond its input pair
+Two other levers were measured on the same noise bench at ff_hot, each on top
+of the degenerated opamp (315.3 e- for the channel). A larger output load
+capacitor (36, 40, 50 and 70 pF against 30 pF) lowered the opamp's group to
+95.1, 93.0, 88.7 and 83.4 e-, but it slows the loop, so the input device's
+share rose and the channel went to 315.4, 315.8, 317.7 and 322.9 e-. The
+shape error at ff_hot rose from 1.81 to 2.30, 2.71 and 4.33 % for the first
+three (pulse bench). A 6 kOhm nulling resistor (4 kOhm now) raised the group
+to 109.6 e- and the channel to 316.6 e-. The opamp's noise beyond its input pair
 is set by the fold node's headroom and by the loop's bandwidth.

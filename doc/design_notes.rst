@@ -1163,7 +1163,7 @@ of the degenerated opamp (315.3 e- for the channel). A larger output load
 capacitor (36, 40, 50 and 70 pF against 30 pF) lowered the opamp's group to
 95.1, 93.0, 88.7 and 83.4 e-, but it slows the loop, so the input device's
 share rose and the channel went to 315.4, 315.8, 317.7 and 322.9 e-. The
-shape error at ff_hot rose from 1.81 to 2.30, 2.71 and 4.33 % for the first
+shape error at ff_hot rose from 1.88 to 2.30, 2.71 and 4.33 % for the first
 three (pulse bench). A 6 kOhm nulling resistor (4 kOhm now) raised the group
 to 109.6 e- and the channel to 316.6 e-. The opamp's noise beyond its input pair
 is set by the fold node's headroom and by the loop's bandwidth.

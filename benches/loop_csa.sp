@@ -36,6 +36,11 @@ XpzL co vref vref 0 pznet
 Vunit unit 0 dc 0 ac 0
 Xcu unit 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
+* Start Newton near the real solution
+* With Rf at 120 units, the operating point at ff_hot otherwise lands on a false solution with IN at
+* 2.83 V. A transient start instead left the open-loop copy at another state (557 uA of supply).
+.nodeset v(in)=0.56 v(csa_out)=0.62 v(inl)=0.56 v(co)=0.62 v(ao)=0.62
+
 .control
 set num_threads=1
 

@@ -908,3 +908,120 @@ active power is 2.16 mW at tt (supply bench). At the crossing of ss, -40 C,
 1.71 V and low passives, the first-stage slew margin rose from 1.27 to 1.32,
 and the source margin fell from 1.74 to 1.31, close to its 1.3 (linearity
 bench on the crossings configuration).
+
+A longer Rf delays the CSA decay
+--------------------------------
+
+Rf went from 60 to 120 res_xhigh_po units (50 MOhm at tt) to halve its
+4kT/R, with R_pz at two units so that the zero still tracks the pole by unit
+counts. With C_d kept at 56 units the tail was 1.19 % at tt, with a 2.44 %
+hump at 910 ns (pulse bench, CSA extracted). The model bench fitted a decay of
+19.9 us where Rf Cf is 15 us, a pole-zero error of -29.7 %. The cause is the
+string's body capacitance, which doubles with the count while the resistance
+doubles too, so the string's own delay mode (about RC/pi^2) grows four times,
+to about 1 us at tt. At 2 us after the peak that mode still holds back
+about 18 % of the feedback current (estimate from the string's first mode),
+and R_pz has no such mode to cancel it. A change of the C_d count does not
+help, because the error is in the shape and not in the time constant. In the
+ideal-block deck below, 53 units gave 0.81 % against 0.70 % with 56.
+
+The fix gives R_pz a scaled copy of that delay: 42 capacitor units from the
+midpoint of its two units to VSS, with C_d at 58 units. A T section of R and
+C has the first-order delay RC/4 where the string has R C_body/6, so about
+36 units match it to first order, and 42 units bring the tail at ss_cold
+down. An ideal-block deck (linear Rf ladder of 120 sections at 2.2 fF a
+unit, ideal amplifiers) reproduced the transistor tails of both trials to
+within 0.03 % and was used to choose the counts. Before the change the tail
+was at most 0.14 % over the corners (README). The first two rows of the
+table below were run with the first cut's Sallen-Key network, the others with
+the present one.
+
+=====================================  ============  ============  ============
+Pulse bench, CSA extracted             tt            ss_cold       ff_hot
+=====================================  ============  ============  ============
+Tail, 120 units, C_d 56, no copy       1.19 %
+Tail, C_d 60, 25 units at midpoint     0.49 %
+Tail, C_d 58, 36 units at midpoint     0.206 %       0.415 %       0.034 %
+Tail, C_d 58, 42 units (now)           0.064 %       0.288 %       0.179 %
+Gain at OUT, now                       2.459 mV/fC   2.199 mV/fC   2.772 mV/fC
+Shape error, now                       1.98 %        1.67 %        2.75 %
+=====================================  ============  ============  ============
+
+With C_d at 60 units and R_d at 10 units the gain rose 2.4 % at tt, and with
+R_d cut to 9 1/3 units to hold R_d C_d it fell 1.9 % and 1/a fell to
+149.8 ns. C_d at 58 units with the first cut's R_d and R2 keeps the gain within
+0.1 % of its earlier value, and 1/a at tt moves from 154.5 to 151.7 ns,
+nearer the centre of its row.
+
+The group that the noise bench adds for Rf, R_pz and the leakage
+(``enc_group_added``) fell from 73.0, 71.4 and 73.5 e- to 59.0, 59.6 and
+57.9 e- at tt, ss_cold and ff_hot. The leakage's 2qI is now the larger part.
+The post script still adds R_pz's noise as one lumped resistor, which ignores
+the midpoint capacitor. R_pz's share is (Cf/C_d)^2 of its 4kT/R, under 2 % of
+Rf's, so this is left as it is.
+
+The leakage of 1 nA now drops 50 mV across Rf, and CSA_OUT rests 28.9 mV
+higher at tt (0.615 V against 0.586 V), 34 mV at ss_cold and 24 mV at ff_hot.
+Overload recovery doubles. In a scratch deck of the channel at tt (a 160 fC
+impulse at 1 us and a 1.6 pC impulse at 151 us, CSA_OUT read until it stays
+within 10 mV of its rest), CSA_OUT was back after 28.3 us and 57.8 us with
+60 units, and after 52.9 us and 108.2 us with 120.
+
+Doubled Sallen-Key capacitors distort the pulse at ff_hot
+---------------------------------------------------------
+
+Doubling C and C/2 (20 and 10 pF) and halving R (two 13.6 kOhm strips in
+parallel) kept RC and cut the Sallen-Key network's group from 94.0 to 68.0 e-
+at tt, but the shape error at ff_hot rose to 3.17 %, over the 3 % row
+(pulse bench, CSA extracted, 2.38 % at tt and 2.10 % at ss_cold, against
+1.81 % at ff_hot in the README). At tt the class-AB stages carried the larger
+currents (linearity bench, 160 fC impulse): the pzamp's sink peaked at 158 uA
+against 117 uA, its driver fell to 3.8 % of its rest current against 8.6 %,
+the SK opamp's source and slew margins were 2.32 and 1.67 against 3.15 and
+2.01, and the INL was 0.34 % against 0.27 %. The shape row stopped the step
+before the output stages did. Their margins at the other corners were not
+run at this size.
+
+The network is now one and a half times the first cut: R is one 13.6 kOhm
+strip beside two in series (9.07 kOhm), C is 15 pF and C/2 is 7.5 pF, each
+from the first cut's plates. The group is 77.6, 72.3 and 80.1 e- at tt,
+ss_cold and ff_hot against 94.0, 87.9 and 96.7 e-, short of the 70 e- line
+at ff_hot. A step between 1.5 and 2 would leave the shape error within a few
+tenths of a percent of its row at ff_hot, so it was not taken. With the longer
+Rf in place the linearity bench gives these figures for the 160 fC impulse.
+
+================================  ==========  ==========  ==========
+Linearity bench, CSA extracted    tt          ss_cold     ff_hot
+================================  ==========  ==========  ==========
+pzamp sink peak                   138 uA      115 uA      169 uA
+pzamp driver, least               5.4 %       5.9 %       3.8 %
+SK opamp source margin            3.11        4.43        1.87
+SK opamp slew margin              1.87        2.02        1.50
+INL                               0.30 %      0.25 %      0.34 %
+================================  ==========  ==========  ==========
+
+False operating point of the loop bench with the longer Rf
+----------------------------------------------------------
+
+With Rf at 120 units, ``loop_csa`` at ff_hot found an operating point with IN
+at 2.83 V and CSA_OUT at 2.89 V, and its phase margin could not be measured.
+The pulse and noise benches, which start from a transient, were not affected.
+A transient start in ``loop_csa`` (``optran`` as in the channel benches) left
+the open-loop copy at another wrong state (IN at 0.466 V, 557 uA of supply,
+116.6 Ohm at 1 MHz) and broke the measurement at tt. The bench now gives
+Newton a ``.nodeset`` near the real levels of IN and CSA_OUT in both copies.
+It gives 58.5, 65.4 and 52.2 deg at tt, ss_cold and ff_hot, an output
+resistance of 74, 62 and 85 Ohm at 1 MHz, and CSA_OUT at 0.527 V at ff_hot,
+as in the pulse bench.
+
+The model bench's decay fit does not see the longer string's delay
+------------------------------------------------------------------
+
+The model bench fits one exponential to CSA_OUT from 1.5 to 4.95 us after the
+charge. With Rf at 120 units the string's delay mode is still present in that
+window, so the fitted decay is 19.9 us at tt and the model's pole-zero error
+reads -27.2 %, while the channel's tail is 0.06 %. The model still meets its
+row (0.92 % at tt, against 1.11 % before), because the fit of the shaper
+output absorbs the difference. The model's tau_f and pz_error are therefore
+not physical figures with this network. A fit that starts later needs the
+triangle moved later in the model bench, which was not done.

@@ -932,9 +932,9 @@ C has the first-order delay RC/4 where the string has R C_body/6, so about
 down. An ideal-block deck (linear Rf ladder of 120 sections at 2.2 fF a
 unit, ideal amplifiers) reproduced the transistor tails of both trials to
 within 0.03 % and was used to choose the counts. Before the change the tail
-was at most 0.14 % over the corners (README). The first two rows of the
-table below were run with the first cut's Sallen-Key network, the others with
-the present one.
+was at most 0.14 % over the corners (README). The row for 36 units was run
+with the larger Sallen-Key network of the next note, the others with the
+first cut's.
 
 =====================================  ============  ============  ============
 Pulse bench, CSA extracted             tt            ss_cold       ff_hot
@@ -942,20 +942,23 @@ Pulse bench, CSA extracted             tt            ss_cold       ff_hot
 Tail, 120 units, C_d 56, no copy       1.19 %
 Tail, C_d 60, 25 units at midpoint     0.49 %
 Tail, C_d 58, 36 units at midpoint     0.206 %       0.415 %       0.034 %
-Tail, C_d 58, 42 units (now)           0.064 %       0.288 %       0.179 %
-Gain at OUT, now                       2.459 mV/fC   2.199 mV/fC   2.772 mV/fC
-Shape error, now                       1.98 %        1.67 %        2.75 %
+Tail, C_d 58, 42 units (now)           0.065 %       0.289 %       0.179 %
+Gain at OUT, now                       2.455 mV/fC   2.196 mV/fC   2.769 mV/fC
+Shape error, now                       1.46 %        1.19 %        2.15 %
 =====================================  ============  ============  ============
 
 With C_d at 60 units and R_d at 10 units the gain rose 2.4 % at tt, and with
 R_d cut to 9 1/3 units to hold R_d C_d it fell 1.9 % and 1/a fell to
-149.8 ns. C_d at 58 units with the first cut's R_d and R2 keeps the gain within
-0.1 % of its earlier value, and 1/a at tt moves from 154.5 to 151.7 ns,
-nearer the centre of its row.
+149.8 ns. C_d at 58 units with the first cut's R_d and R2 keeps the gain at
+ss_cold and ff_hot within 0.2 % of the README's 2.193 and 2.771 mV/fC, and 1/a
+at tt moves from 154.6 to 151.8 ns, nearer the centre of its row.
 
 The group that the noise bench adds for Rf, R_pz and the leakage
 (``enc_group_added``) fell from 73.0, 71.4 and 73.5 e- to 59.0, 59.6 and
 57.9 e- at tt, ss_cold and ff_hot. The leakage's 2qI is now the larger part.
+The ENC did not fall with it (384.6, 349.3 and 427.6 e- against 385.0, 349.9
+and 427.5 e-), because the shorter 1/a raised the input device's group from
+361.7 to 364.0 e- at ff_hot and every other series-noise group a little.
 The post script still adds R_pz's noise as one lumped resistor, which ignores
 the midpoint capacitor. R_pz's share is (Cf/C_d)^2 of its 4kT/R, under 2 % of
 Rf's, so this is left as it is.
@@ -967,8 +970,8 @@ impulse at 1 us and a 1.6 pC impulse at 151 us, CSA_OUT read until it stays
 within 10 mV of its rest), CSA_OUT was back after 28.3 us and 57.8 us with
 60 units, and after 52.9 us and 108.2 us with 120.
 
-Doubled Sallen-Key capacitors distort the pulse at ff_hot
----------------------------------------------------------
+Larger Sallen-Key capacitors
+----------------------------
 
 Doubling C and C/2 (20 and 10 pF) and halving R (two 13.6 kOhm strips in
 parallel) kept RC and cut the Sallen-Key network's group from 94.0 to 68.0 e-
@@ -982,13 +985,12 @@ the SK opamp's source and slew margins were 2.32 and 1.67 against 3.15 and
 before the output stages did. Their margins at the other corners were not
 run at this size.
 
-The network is now one and a half times the first cut: R is one 13.6 kOhm
-strip beside two in series (9.07 kOhm), C is 15 pF and C/2 is 7.5 pF, each
-from the first cut's plates. The group is 77.6, 72.3 and 80.1 e- at tt,
-ss_cold and ff_hot against 94.0, 87.9 and 96.7 e-, short of the 70 e- line
-at ff_hot. A step between 1.5 and 2 would leave the shape error within a few
-tenths of a percent of its row at ff_hot, so it was not taken. With the longer
-Rf in place the linearity bench gives these figures for the 160 fC impulse.
+A network one and a half times the first cut (R one 13.6 kOhm strip beside
+two in series, 9.07 kOhm, C 15 pF and C/2 7.5 pF from the first cut's plates)
+kept the shape error at 1.74 % at tt and 2.43 % at ff_hot. Its group was 77.6,
+72.3 and 80.1 e- at tt, ss_cold and ff_hot against 94.0, 87.9 and 96.7 e-,
+short of the 70 e- line at ff_hot. At the CI corners the output stages kept
+their margins (linearity bench, 160 fC impulse, with the longer Rf in place).
 
 ================================  ==========  ==========  ==========
 Linearity bench, CSA extracted    tt          ss_cold     ff_hot
@@ -999,6 +1001,17 @@ SK opamp source margin            3.11        4.43        1.87
 SK opamp slew margin              1.87        2.02        1.50
 INL                               0.30 %      0.25 %      0.34 %
 ================================  ==========  ==========  ==========
+
+At the crossing of ss, -40 C, 1.71 V and low passives (``ss_cold_low_rc`` of
+crossings/andivo_crossings.toml) the SK opamp's first-stage slew margin fell
+to 1.26, under its 1.3, with the source margin at 1.32, the pzamp's sink at
+168 uA with its driver at 1.5 % of its rest current, and the INL at 0.50 %.
+With the first cut's network and the longer Rf the same crossing gives a
+slew margin of 1.31 and a source margin of 1.298 (INL 0.46 %), so the larger
+network took 0.05 of slew margin where only 0.01 was left. The limit there is
+the first stage's fold current and not the class-AB output stages, and more
+fold current is standing current. The network is back at the first cut's R,
+C and C/2, and a smaller step was not run.
 
 False operating point of the loop bench with the longer Rf
 ----------------------------------------------------------

@@ -1034,7 +1034,7 @@ The model bench fits one exponential to CSA_OUT from 1.5 to 4.95 us after the
 charge. With Rf at 120 units the string's delay mode is still present in that
 window, so the fitted decay is 19.9 us at tt and the model's pole-zero error
 reads -27.2 %, while the channel's tail is 0.06 %. The model still meets its
-row (0.92 % at tt, against 1.11 % before), because the fit of the shaper
+row (0.87 % at tt, against 1.11 % before), because the fit of the shaper
 output absorbs the difference. The model's tau_f and pz_error are therefore
 not physical figures with this network. A fit that starts later needs the
 triangle moved later in the model bench, which was not done.

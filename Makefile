@@ -17,10 +17,10 @@ VARIANT ?= base
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Charge amplifier cores: base (nfet_01v8 input device, as specified) and ln (nfet_01v8_lvt)
-VARIANTS := base
+VARIANTS := base ln
 
 .PHONY: all setup tables cases bench test model sweeps sweep-linearity sweep-noise sweep-temperature layout extract layout-png \
-	plots signoff check clean enc-record crossings
+	plots signoff check clean enc-record crossings detector-record input-noise
 
 all: check
 
@@ -35,19 +35,32 @@ $(VENV)/installed: requirements.txt
 tables: setup
 	$(PYTHON) tools/gmid.py --corner tt --temp 27 --out tables
 
+# Input device noise and ENC for both cores' candidates
+input-noise: setup
+	$(PYTHON) tools/input_noise.py
+
 cases: setup
 	PYTHONPATH=. $(PYTHON) tests/cases/make_cases.py
 
 bench: model extract
 	signoff sim $(CONFIG) $(BENCH) -D variant=$(VARIANT) --corner $(CORNER)
 
-# ENC attempt record: make enc-record ATTEMPT=N STATE="what changed"
+# ENC attempt record: make enc-record VARIANT=base|ln ATTEMPT=N STATE="what changed"
+# The base's records keep their old names, enc_attempt_N.txt.
+RECORD_SUFFIX := $(if $(filter base,$(VARIANT)),,_$(VARIANT))
 enc-record: setup
 	@test -n "$(ATTEMPT)" -a -n "$(STATE)" || { echo "set ATTEMPT and STATE"; exit 1; }
-	$(PYTHON) tools/record.py --bench noise --corners tt,ss_cold,ff_hot \
-		--title "ENC attempt $(ATTEMPT)" --state "$(STATE)" \
-		--command "make enc-record ATTEMPT=$(ATTEMPT) STATE=" \
-		--out doc/records/enc_attempt_$(ATTEMPT).txt
+	$(PYTHON) tools/record.py --bench noise --corners tt,ss_cold,ff_hot --variant $(VARIANT) \
+		--title "ENC attempt $(ATTEMPT), $(VARIANT) variant" --state "$(STATE)" \
+		--command "make enc-record VARIANT=$(VARIANT) ATTEMPT=$(ATTEMPT) STATE=" \
+		--out doc/records/enc_attempt$(RECORD_SUFFIX)_$(ATTEMPT).txt
+
+# ENC against detector capacitance at tt, with the CSA loop's margin and the gain beside each point,
+# for every core in VARIANTS: make detector-record VARIANTS="base ln"
+detector-record: setup extract
+	$(PYTHON) tools/detector.py --variants $(VARIANTS) \
+		--command "make detector-record VARIANTS=\"$(VARIANTS)\"" \
+		--out doc/records/enc_detector_capacitance.txt
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -88,7 +101,7 @@ CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,ff_hot_high_rc,ss_cold_high_supply
 crossings: setup
 	@test -n "$(STATE)" || { echo "set STATE"; exit 1; }
 	$(PYTHON) tools/record.py --config crossings/andivo_crossings.toml \
-		--bench loop_csa loop_pz loop_sk bias_start pulse linearity wakeup supply psrr --corners $(CROSSINGS) -j 4 \
+		--bench loop_csa loop_pz loop_sk pulse linearity wakeup supply psrr --corners $(CROSSINGS) -j 4 \
 		--title "Crossings outside CI" --state "$(STATE)" --command "make crossings STATE=" \
 		--out doc/records/crossings.txt
 

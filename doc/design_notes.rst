@@ -32,9 +32,12 @@ VREF bypass did not conduct near VSS
 The first bias block bypassed the VREF filter with a PMOS alone. VREF starts
 from VSS on release of power-down, and a PMOS whose source is near VSS has no
 gate drive, so the 90 kOhm and 30 pF filter set the settling (VREF at 38 % of
-its final value 1 us after release, ``bias_start`` at tt). The bypass is now a
-transmission gate, and VREF is within 0.02 mV of its final value when RST falls
-at every corner.
+its final value 1 us after release, bias start-up bench at tt). The bypass is now a
+transmission gate. The 0.02 mV that this note once gave for VREF's distance
+from its final value when RST falls belongs to the first bias block: with the
+later 27 MOhm filter and its own bypass edge, the last bias start-up run (before
+that bench was removed) printed 0.99, 0.96 and 1.18 mV at tt, ss_cold and
+ff_hot against VREF at 35 us, and the wakeup bench judges what reaches OUT.
 
 Power-down leakage of the divider switch
 ----------------------------------------
@@ -164,6 +167,61 @@ best total for the input device alone is about 386 e- at tt, near 4 pF of gate.
 An nfet_01v8_lvt of 2080 um by 0.5 um simulated the same way has 1.4 nV/rtHz
 at both frequencies. The specification names nfet_01v8 for the input device,
 so the ENC row stays open with its best figure.
+
+Channel budget for the low-noise core
+-------------------------------------
+
+The ln core replaces the nfet_01v8 input device with an nfet_01v8_lvt and
+shares every other cell with the base. The power row leaves little room: the
+channel draws 1200 uA at tt (supply bench, CSA extracted) against the
+1222 uA that 2.2 mW allows at 1.8 V, so the input device stays near 620 uA
+and every cut in the shared groups has to come from a lever that costs no
+standing current. The table gives each group's current at tt beside its ENC
+at ff_hot, from ``signoff sim signoff/andivo.toml noise --corner
+tt,ss_cold,ff_hot`` on the base with the CSA extracted (commit 26c64d9), and
+the line that the ln variant needs.
+
+=========================================  ========  ==========  =========  =============================================
+Group                                      uA (tt)   base e-     ln line    Lever
+=========================================  ========  ==========  =========  =============================================
+Input device                               620       362         245        nfet_01v8_lvt, smaller gate, same current
+CSA, other devices                         150       126         90         the ln core's lower input capacitance;
+                                                                            more volts across the fold source's
+                                                                            degeneration
+Rf, R_pz and leakage (added)               0         74          60         a longer Rf, the zero kept by unit counts
+R_d and R2                                 0         72          60         lower R_d and R2 with a larger C_d
+Sallen-Key network                         0         97          70         C and C/2 about doubled, R halved
+SK opamp                                   223       105         80         its noise bandwidth
+pzamp                                      121       61          50
+Bias and VREF                              22        16          16
+Buffer (at OUT only)                       55
+Bench reference                            9
+Total                                      1200      428         299
+=========================================  ========  ==========  =========  =============================================
+
+The lines add to 299 e- in quadrature, so the row has no margin, and three
+of them cannot be met by the levers above as they stand:
+
+- The CSA's other devices scale with the total capacitance at IN, about
+  15.3 pF in the base and about 12.5 pF with a 150 um2 lvt gate, so they fall
+  to about 103 e- (estimate) without a circuit change. The largest is the fold
+  source's degeneration resistor (80 e- of the 126 e- at ff_hot), whose noise
+  current is 4kT I/V and falls only with more volts across it, which the fold
+  node's headroom at ss_cold limits.
+- The Sallen-Key network's larger capacitors double the currents that the
+  pzamp sinks and the SK opamp sources on a 160 fC pulse. The SK opamp's
+  source margin is 1.31 at the slowest low-supply crossing today against the
+  1.3 that the output stages must keep, so halving R needs more from its
+  output stage than the power row leaves, and only a smaller step can be
+  tried.
+- Without the SK network and SK opamp lines, and with the other lines met,
+  the estimate is about 315 e- at ff_hot.
+
+The input device's own line rests on single-device runs at 700 uA (224 e- at
+ff_hot), which at 620 uA gives about 238 e- (estimate), and the base's drawn
+device came out 2 to 11 % over its single-device figure. The ln core's
+device is sized from tools/input_noise.py's table, and its measured groups
+replace these estimates in the datasheet.
 
 Noisy fold-cascode gate in the CSA
 ----------------------------------
@@ -623,12 +681,32 @@ An nfet as a filter capacitor
 -----------------------------
 
 The first sink filter used two nfet_01v8 devices of 30 by 20 um as its
-capacitor, with source, drain and body on VSS and the gate at 0.82 V. The
-operating point reports 2.5 pF for each, but in a 1 MHz .ac at tt one device
-gives 21 fF, only its overlap capacitance, and the filter's corner came out near 2 MHz
-instead of 200 kHz. A pfet of the same form in accumulation (gate on the
-filtered node, n-well, source and drain on VSS) gives 7.9 fF/um2 in the same
-run, so the filter capacitor is such a pfet.
+capacitor, meant to have source, drain and body on VSS and the gate on the
+filtered node at 0.82 V. In that scratch deck the operating point reported
+2.5 pF for each, one device read 21 fF in a 1 MHz .ac at tt, and the filter's
+corner came out near 2 MHz instead of 200 kHz. A pfet in accumulation (gate on
+the filtered node, n-well, source and drain on VSS) gave 7.9 fF/um2 in the
+same run, and the filter capacitor is such a pfet. The scratch deck was not
+kept, so its connections and the node's DC level in it cannot be checked now.
+
+The kit's .ac model does not reduce such an nfet to its overlap. A one-device
+deck at tt (the model files that signoff loads, ngspice) with one 30 by 20 um
+nfet_01v8, source, drain and body at 0 V and the gate at 0.82 V from an ideal
+source gives 4.41 pF at 1 MHz, equal to its operating point's cgg of 4.39 pF.
+With 300 kOhm of res_high_po (0.35 by 300 um) in front of the gate the corner
+is at 120 kHz, as expected. The capacitance follows the gate's DC level, and
+cgg is 3.42 pF at 0.5 V, 2.07 pF at 0.3 V and 1.30 pF at 0 V, the level at
+which the power-down clamp holds the node. The same deck reads 21.3 fF at
+1 MHz only when the node is on the drain and the gate, source and body are at
+0 V, so a pin order that put the filtered node on a drain would explain the
+first reading.
+
+In a copy of the present buffer with two such nfets in place of the pfet
+(buffer alone, 10 uA into IBN, PD and RST low, IN at 1.4 V, tt), the filtered
+node sits at 0.93 V and the filter's corner is at 58 kHz, against 44 kHz with
+the pfet. An nfet on its gate would therefore serve here too. The pfet stays,
+because it is the device that the buffer's noise and supply figures were
+measured with.
 
 VREF filter bypass released with RST
 ------------------------------------
@@ -684,9 +762,7 @@ one-device wrapper for single elements. With every group frozen the gain is
 the nominal one, and the groups' variances add up to about the full spread
 (1.12 % against 0.98 % on these samples).
 
-=======================  ========
-
-
+=======================  ======================
 Group                    Gain sigma at ss_cold
 =======================  ======================
 R_d and R2               0.97 %
@@ -734,7 +810,7 @@ shunt currents (about 80 pA in all) drop about 0.8 mV along the string. A real
 leakage of that size into VREF would do the same, which is why the bench
 reports OUT's distance from the settled value at 50 us (``out_error_50us_mv``)
 beside the wake-up time. The offset stays inside the wake-up row's 2 mV band.
-=======
+
 Charge amplifier supply path
 ----------------------------
 
@@ -840,7 +916,7 @@ from IBN through an RC to VSS, so that the first stage load pushes v1 with
 VDD, carried IBN's own 0.58 mV of flat supply error into v1 and doubled the
 path at 100 kHz, and the same RC on pgf loads the 12 pF filter and moves the
 fold source.
-=======
+
 Supply ripple through the shaper opamp's output source
 ------------------------------------------------------
 
@@ -1038,3 +1114,111 @@ row (0.87 % at tt, against 1.11 % before), because the fit of the shaper
 output absorbs the difference. The model's tau_f and pz_error are therefore
 not physical figures with this network. A fit that starts later needs the
 triangle moved later in the model bench, which was not done.
+
+Supply current alternating in the wake-up bench
+-----------------------------------------------
+
+Under ngspice's default trapezoidal integration, the wakeup bench's i(VDD)
+swung between 1193.2 and 1205.9 uA from one 20 ns step to the next at tt, long
+after the channel had settled, so its ``supply_settle_us`` could not be
+trusted. The alternation is the trapezoidal rule's own: the current of every
+capacitor that sits on the ideal VDD source repeats its last step's error
+with the opposite sign and is never damped. The nodes themselves do not move.
+
+The wake-up transient now runs with ``method=gear``, as the 200 ms
+continuation already did. The largest step-to-step change of i(VDD) over the
+last 20 us of the record fell from 11.9 uA to 3.3e-5 uA at tt, and the post
+script now refuses the supply's settling when that change exceeds 0.1 % of
+the final current. With gear the bench gives the following (CSA extracted,
+other blocks schematic). Its run time at tt stayed at 32 s.
+
+=========  ==============  ==============  ====================
+Corner     wakeup_us       startup_us      supply_settle_us
+=========  ==============  ==============  ====================
+tt         16.0            3.12            32.4
+ss_cold    19.6            8.70            37.8
+ff_hot     13.6            2.23            28.4
+=========  ==============  ==============  ====================
+
+At tt the trapezoidal run had given 16.0 us and 3.13 us for the two rows.
+Note that the supply's settling is not the bias start-up. At tt i(VDD) climbs
+steadily to 1265 uA and drops to 1192 uA at 32.4 us after release, and at
+each corner the figure coincides with the fall of the VREF bypass's timer
+(32, 38 and 28 us after release, from the note on that timer above).
+
+Loop margin without a detector
+------------------------------
+
+The charge amplifier is compensated for about 15 pF at IN, and its crossover
+moves up as the detector capacitance falls. With no detector (5.25 pF at IN)
+the loop crosses over at 46 MHz with RST open and has 36.9 deg of margin with
+RST open and 33.6 deg with RST closed, under the 45 deg of the stable_csa row.
+At 5 pF it has 53.7 deg and crosses over at 24 MHz (loop_csa, tt, CSA
+extracted, other blocks schematic, doc/records/enc_detector_capacitance.txt).
+
+.noise is linear, so it still integrates the ringing loop into a finite ENC
+(210 e- at 0 pF), and that point would pull the fitted line's intercept down.
+``make detector-record`` therefore prints such a point and leaves it out of the
+fit. Over 5, 10, 20 and 33 pF the base variant's ENC at tt follows
+170 e- + 22.0 e-/pF, and the gain at OUT stays within 2.443 to 2.457 mV/fC
+from 0 to 33 pF. At tt the margin holds from 5 to 33 pF of detector
+capacitance. The record runs tt only, so the other corners are not covered by
+it. The CI rows keep the 10 pF detector.
+
+False operating point of the loop bench on the low-noise core
+-------------------------------------------------------------
+
+With the low-noise core extracted, ``loop_csa`` at ff_hot gave no phase margin
+with RST open (``signoff run signoff/csa.toml -D variant=ln``). Source stepping
+had settled on a solution with IN at -1.01 V and CSA_OUT at 1.99 V, above the
+1.89 V supply, with the input device and its cascode off and the fold mirror's
+diode taking the whole fold current. The loop gain at 1 kHz read -247 dB, so it
+never crossed 0 dB. This is the res_xhigh_po string's false solution (see
+"False operating point of res_xhigh_po"), since no real current flows through
+Rf with 3 V across it. Each ``ac`` run repeats the operating point, and in a
+rerun of the same deck outside signoff the first ``op`` was right while the
+``ac`` that followed fell into the false state. The schematic and the base core
+converged at every corner.
+
+The transient operating point of the channel decks does not suit this bench,
+because the open-loop copy of the CSA does not settle in 200 us. The deck now
+sets a ``.nodeset`` on IN, CSA_OUT and the split loop's nodes near the idle
+level (0.55 and 0.57 V). The phase margin is then 57.5, 62.8 and 52.0 deg at
+tt, ss_cold and ff_hot with the low-noise core extracted, and 58.3, 65.3 and
+52.0 deg with the base core extracted, where the bench was already right.
+
+Noise of the low-noise core
+---------------------------
+
+``tools/input_noise.py`` sweeps the input device alone, with its drain held at
+0.25 V, where the input cascode holds it in the channel. The nfet_01v8
+reference at 0.15 um, 500 um2 and 700 uA gives 333 to 363 e- at ff_hot, about
+6 % over the plan's 315 to 342 e-, which were taken at a drain of 0.6 V. With
+``--vds 0.6`` the script gives 305 to 331 e-. At 620 uA and 0.25 V it gives
+342 to 372 e-, and the channel's own input device share at ff_hot (362 e-) lies
+in that range.
+
+The nfet_01v8_lvt has a flat minimum at 0.15 um between 80 and 125 um2 (218 to
+225 e- at ff_hot, 180 to 186 e- at tt, at 620 uA). The core uses 125 um2 (128
+fingers of 6.5 um), whose flicker density at 1 kHz is lower (9.3 against
+11.6 nV/rtHz at ff_hot). Lengths up to 0.25 um come within a few electrons of
+it, and 0.35 and 0.5 um are worse at every area.
+
+Because the smaller gate runs at four times the base's current density, IN
+idles only 2 to 15 mV lower than in the base (0.558, 0.652 and 0.466 V at tt,
+ss_cold and ff_hot), not 0.1 V lower. The input drain keeps its 0.26 V against
+a saturation voltage of 44 to 70 mV, so the cascode's gate replica, the reset
+path and the clamp keep the base's sizes. The input capacitance falls from 4.6
+to 1.2 pF, and the loop's crossover rises from 17.3 to 21.0 MHz at tt on the
+schematic with 1.6 pF of Miller capacitance, at 56 to 68 deg of margin, so Cc
+also stays.
+
+The ENC row is still missed at ff_hot. The noise bench with the core extracted
+gives 268, 228 and 318 e- at tt, ss_cold and ff_hot. At ff_hot the input
+device is 233 e- and the rest of the channel 216 e- in quadrature (SK opamp
+105, the CSA's other devices 106, SK network 97, PZ network 72, pzamp 61),
+against the 189 e- that 300 e- leaves beside the input device. The CSA's other
+devices are led by the fold source's degeneration resistor (72 e- on the
+schematic). Its noise current falls only with more volts across it, which
+takes the bias diode and every copy of it to a larger drop too, and that was not
+done here. The shared lines of the channel's rebudget must close the rest.

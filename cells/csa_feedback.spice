@@ -7,9 +7,10 @@
 Xcf IN OUT sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * Feedback resistor
-* 120 units of 417 kOhm in series, 50 MOhm, for half the thermal noise current of 60.
-* The string's body capacitance (about 2.2 fF a unit with its wiring) delays the decay
-* by a mode of about 1 us, which the capacitor at R_pz's midpoint copies.
+* 60 units of 417 kOhm in series, 25 MOhm. The body capacitance of the string
+* speeds the decay, so C_d needs about 56 units rather than 60. Fitted decay of
+* a 10 fC step with the PZ network attached: tau_f = 7.10 us at tt (N = 56.8),
+* 9.12 us at ss_cold (N = 56.0) and 5.26 us at ff_hot (N = 56.5).
 Xrf1 OUT rf1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
 Xrf2 rf1 rf2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
 Xrf3 rf2 rf3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
@@ -69,67 +70,7 @@ Xrf56 rf55 rf56 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
 Xrf57 rf56 rf57 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
 Xrf58 rf57 rf58 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
 Xrf59 rf58 rf59 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf60 rf59 rf60 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf61 rf60 rf61 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf62 rf61 rf62 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf63 rf62 rf63 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf64 rf63 rf64 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf65 rf64 rf65 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf66 rf65 rf66 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf67 rf66 rf67 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf68 rf67 rf68 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf69 rf68 rf69 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf70 rf69 rf70 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf71 rf70 rf71 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf72 rf71 rf72 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf73 rf72 rf73 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf74 rf73 rf74 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf75 rf74 rf75 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf76 rf75 rf76 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf77 rf76 rf77 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf78 rf77 rf78 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf79 rf78 rf79 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf80 rf79 rf80 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf81 rf80 rf81 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf82 rf81 rf82 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf83 rf82 rf83 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf84 rf83 rf84 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf85 rf84 rf85 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf86 rf85 rf86 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf87 rf86 rf87 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf88 rf87 rf88 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf89 rf88 rf89 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf90 rf89 rf90 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf91 rf90 rf91 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf92 rf91 rf92 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf93 rf92 rf93 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf94 rf93 rf94 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf95 rf94 rf95 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf96 rf95 rf96 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf97 rf96 rf97 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf98 rf97 rf98 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf99 rf98 rf99 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf100 rf99 rf100 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf101 rf100 rf101 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf102 rf101 rf102 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf103 rf102 rf103 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf104 rf103 rf104 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf105 rf104 rf105 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf106 rf105 rf106 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf107 rf106 rf107 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf108 rf107 rf108 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf109 rf108 rf109 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf110 rf109 rf110 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf111 rf110 rf111 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf112 rf111 rf112 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf113 rf112 rf113 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf114 rf113 rf114 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf115 rf114 rf115 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf116 rf115 rf116 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf117 rf116 rf117 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf118 rf117 rf118 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf119 rf118 rf119 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-Xrf120 rf119 IN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
+Xrf60 rf59 IN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
 
 * Reset switch and series resistor
 * 140 kOhm keeps 1/(2 pi R Cf) under 5 MHz, so the loop keeps its margin while RST is high

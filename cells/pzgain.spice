@@ -3,8 +3,8 @@
 * pole-zero network and gain resistors
 .subckt pznet IN SUM OUT VSS
 
-* C_d, 58 units of 300 fF with the bottom plates on IN
-* Ideal-block runs put the tail and the peak nearest the first cut's with 58 of the ideal 60.
+* C_d, 56 units of 300 fF with the bottom plates on IN
+* 56 rather than 60 units, from the fitted decay of the CSA with this load (7.01 us at tt)
 XCD1 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCD2 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCD3 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
@@ -61,61 +61,10 @@ XCD53 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCD54 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCD55 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCD56 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCD57 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCD58 X IN sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-Cb_in IN VSS 464f
+Cb_in IN VSS 448f
 
-* R_pz, two 416.5 kOhm units across C_d
-XRPZ1 IN RPZ1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-XRPZ2 RPZ1 X VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
-
-* R_pz midpoint capacitor, 42 units
-* Rf's 120 units put about 0.26 pF of body capacitance along the string, which delays the CSA decay
-* by a mode of about 1 us that a one-unit R_pz cannot follow (tail 1.19 % at tt). This scaled copy
-* gives R_pz about the same delay, so C_d goes back near the ideal count. 42 rather than the 36
-* of a first-order match, because the tail is largest at ss_cold (0.42 % with 36).
-XCM1 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM2 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM3 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM4 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM5 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM6 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM7 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM8 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM9 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM10 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM11 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM12 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM13 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM14 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM15 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM16 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM17 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM18 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM19 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM20 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM21 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM22 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM23 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM24 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM25 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM26 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM27 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM28 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM29 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM30 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM31 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM32 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM33 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM34 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM35 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM36 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM37 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM38 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM39 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM40 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM41 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCM42 RPZ1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+* R_pz, one 416.5 kOhm unit across C_d
+XRPZ IN X VSS sky130_fd_pr__res_xhigh_po w=0.35 l=56.5
 
 * R_d, 10 units for (R_d || R_pz) C_d = 150 ns
 * R_d and R2 share one unit of 2.85 x 6.75 um (0.91 kOhm at tt), so that their ratio is a count

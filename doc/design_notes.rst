@@ -1018,9 +1018,9 @@ Pulse bench, CSA extracted             tt            ss_cold       ff_hot
 Tail, 120 units, C_d 56, no copy       1.19 %
 Tail, C_d 60, 25 units at midpoint     0.49 %
 Tail, C_d 58, 36 units at midpoint     0.206 %       0.415 %       0.034 %
-Tail, C_d 58, 42 units (now)           0.065 %       0.289 %       0.179 %
-Gain at OUT, now                       2.455 mV/fC   2.196 mV/fC   2.769 mV/fC
-Shape error, now                       1.46 %        1.19 %        2.15 %
+Tail, C_d 58, 42 units (last trial)    0.065 %       0.289 %       0.179 %
+Gain at OUT, last trial                2.455 mV/fC   2.196 mV/fC   2.769 mV/fC
+Shape error, last trial                1.46 %        1.19 %        2.15 %
 =====================================  ============  ============  ============
 
 With C_d at 60 units and R_d at 10 units the gain rose 2.4 % at tt, and with
@@ -1045,6 +1045,14 @@ Overload recovery doubles. In a scratch deck of the channel at tt (a 160 fC
 impulse at 1 us and a 1.6 pC impulse at 151 us, CSA_OUT read until it stays
 within 10 mV of its rest), CSA_OUT was back after 28.3 us and 57.8 us with
 60 units, and after 52.9 us and 108.2 us with 120.
+
+The longer Rf was not kept. On the low-noise core it moved the ENC at ff_hot
+from 317.8 to 316.4 e- (doc/records/enc_attempt_ln_2.txt), against twice
+the feedback cell's area, 42 more capacitor units, twice the overload
+recovery, a model decay that is no longer physical, and a source margin of
+1.298 at the coldest crossing. Rf is back at 60 units, R_pz at one unit and
+C_d at 56 units. The unit reader of the noise bench still accepts R_pz as a
+string with capacitors at its inner nodes.
 
 Larger Sallen-Key capacitors
 ----------------------------
@@ -1098,8 +1106,8 @@ The pulse and noise benches, which start from a transient, were not affected.
 A transient start in ``loop_csa`` (``optran`` as in the channel benches) left
 the open-loop copy at another wrong state (IN at 0.466 V, 557 uA of supply,
 116.6 Ohm at 1 MHz) and broke the measurement at tt. The bench now gives
-Newton a ``.nodeset`` near the real levels of IN and CSA_OUT in both copies.
-It gives 58.5, 65.4 and 52.2 deg at tt, ss_cold and ff_hot, an output
+Newton a ``.nodeset`` near the real levels of IN and CSA_OUT in both copies
+(the one that the low-noise core needed too, see below). With the longer Rf it gave 58.5, 65.4 and 52.2 deg at tt, ss_cold and ff_hot, an output
 resistance of 74, 62 and 85 Ohm at 1 MHz, and CSA_OUT at 0.527 V at ff_hot,
 as in the pulse bench.
 
@@ -1113,7 +1121,8 @@ reads -27.2 %, while the channel's tail is 0.06 %. The model still meets its
 row (0.87 % at tt, against 1.11 % before), because the fit of the shaper
 output absorbs the difference. The model's tau_f and pz_error are therefore
 not physical figures with this network. A fit that starts later needs the
-triangle moved later in the model bench, which was not done.
+triangle moved later in the model bench, which was not done, since the
+longer Rf was not kept.
 
 Supply current alternating in the wake-up bench
 -----------------------------------------------

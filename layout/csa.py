@@ -788,7 +788,7 @@ def feedback_rows():
         (resistor("csa_rrst", "high", 0.35, 139.7 / 4, 4), {"A": "rrst", "B": "OUT", "R": "VSS"}),
     ]
     over = [
-        (resistor("csa_rf", "xhigh", 0.35, 56.5, 120), {"A": "OUT", "B": "IN", "R": "VSS"}),
+        (resistor("csa_rf", "xhigh", 0.35, 56.5, 60), {"A": "OUT", "B": "IN", "R": "VSS"}),
     ]
     return under, over
 

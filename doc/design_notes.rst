@@ -985,6 +985,145 @@ active power is 2.16 mW at tt (supply bench). At the crossing of ss, -40 C,
 and the source margin fell from 1.74 to 1.31, close to its 1.3 (linearity
 bench on the crossings configuration).
 
+A longer Rf delays the CSA decay
+--------------------------------
+
+Rf went from 60 to 120 res_xhigh_po units (50 MOhm at tt) to halve its
+4kT/R, with R_pz at two units so that the zero still tracks the pole by unit
+counts. With C_d kept at 56 units the tail was 1.19 % at tt, with a 2.44 %
+hump at 910 ns (pulse bench, CSA extracted). The model bench fitted a decay of
+19.9 us where Rf Cf is 15 us, a pole-zero error of -29.7 %. The cause is the
+string's body capacitance, which doubles with the count while the resistance
+doubles too, so the string's own delay mode (about RC/pi^2) grows four times,
+to about 1 us at tt. At 2 us after the peak that mode still holds back
+about 18 % of the feedback current (estimate from the string's first mode),
+and R_pz has no such mode to cancel it. A change of the C_d count does not
+help, because the error is in the shape and not in the time constant. In the
+ideal-block deck below, 53 units gave 0.81 % against 0.70 % with 56.
+
+The fix gives R_pz a scaled copy of that delay: 42 capacitor units from the
+midpoint of its two units to VSS, with C_d at 58 units. A T section of R and
+C has the first-order delay RC/4 where the string has R C_body/6, so about
+36 units match it to first order, and 42 units bring the tail at ss_cold
+down. An ideal-block deck (linear Rf ladder of 120 sections at 2.2 fF a
+unit, ideal amplifiers) reproduced the transistor tails of both trials to
+within 0.03 % and was used to choose the counts. Before the change the tail
+was at most 0.14 % over the corners (README). The row for 36 units was run
+with the larger Sallen-Key network of the next note, the others with the
+first cut's.
+
+=====================================  ============  ============  ============
+Pulse bench, CSA extracted             tt            ss_cold       ff_hot
+=====================================  ============  ============  ============
+Tail, 120 units, C_d 56, no copy       1.19 %
+Tail, C_d 60, 25 units at midpoint     0.49 %
+Tail, C_d 58, 36 units at midpoint     0.206 %       0.415 %       0.034 %
+Tail, C_d 58, 42 units (last trial)    0.065 %       0.289 %       0.179 %
+Gain at OUT, last trial                2.455 mV/fC   2.196 mV/fC   2.769 mV/fC
+Shape error, last trial                1.46 %        1.19 %        2.15 %
+=====================================  ============  ============  ============
+
+With C_d at 60 units and R_d at 10 units the gain rose 2.4 % at tt, and with
+R_d cut to 9 1/3 units to hold R_d C_d it fell 1.9 % and 1/a fell to
+149.8 ns. C_d at 58 units with the first cut's R_d and R2 keeps the gain at
+ss_cold and ff_hot within 0.2 % of the README's 2.193 and 2.771 mV/fC, and 1/a
+at tt moves from 154.6 to 151.8 ns, nearer the centre of its row.
+
+The group that the noise bench adds for Rf, R_pz and the leakage
+(``enc_group_added``) fell from 73.0, 71.4 and 73.5 e- to 59.0, 59.6 and
+57.9 e- at tt, ss_cold and ff_hot. The leakage's 2qI is now the larger part.
+The ENC did not fall with it (384.6, 349.3 and 427.6 e- against 385.0, 349.9
+and 427.5 e-), because the shorter 1/a raised the input device's group from
+361.7 to 364.0 e- at ff_hot and every other series-noise group a little.
+The post script still adds R_pz's noise as one lumped resistor, which ignores
+the midpoint capacitor. R_pz's share is (Cf/C_d)^2 of its 4kT/R, under 2 % of
+Rf's, so this is left as it is.
+
+The leakage of 1 nA now drops 50 mV across Rf, and CSA_OUT rests 28.9 mV
+higher at tt (0.615 V against 0.586 V), 34 mV at ss_cold and 24 mV at ff_hot.
+Overload recovery doubles. In a scratch deck of the channel at tt (a 160 fC
+impulse at 1 us and a 1.6 pC impulse at 151 us, CSA_OUT read until it stays
+within 10 mV of its rest), CSA_OUT was back after 28.3 us and 57.8 us with
+60 units, and after 52.9 us and 108.2 us with 120.
+
+The longer Rf was not kept. On the low-noise core it moved the ENC at ff_hot
+from 317.8 to 316.4 e- (doc/records/enc_attempt_ln_2.txt), against twice
+the feedback cell's area, 42 more capacitor units, twice the overload
+recovery, a model decay that is no longer physical, and a source margin of
+1.298 at the coldest crossing. Rf is back at 60 units, R_pz at one unit and
+C_d at 56 units. The unit reader of the noise bench still accepts R_pz as a
+string with capacitors at its inner nodes.
+
+Larger Sallen-Key capacitors
+----------------------------
+
+Doubling C and C/2 (20 and 10 pF) and halving R (two 13.6 kOhm strips in
+parallel) kept RC and cut the Sallen-Key network's group from 94.0 to 68.0 e-
+at tt, but the shape error at ff_hot rose to 3.17 %, over the 3 % row
+(pulse bench, CSA extracted, 2.38 % at tt and 2.10 % at ss_cold, against
+1.81 % at ff_hot in the README). At tt the class-AB stages carried the larger
+currents (linearity bench, 160 fC impulse): the pzamp's sink peaked at 158 uA
+against 117 uA, its driver fell to 3.8 % of its rest current against 8.6 %,
+the SK opamp's source and slew margins were 2.32 and 1.67 against 3.15 and
+2.01, and the INL was 0.34 % against 0.27 %. The shape row stopped the step
+before the output stages did. Their margins at the other corners were not
+run at this size.
+
+A network one and a half times the first cut (R one 13.6 kOhm strip beside
+two in series, 9.07 kOhm, C 15 pF and C/2 7.5 pF from the first cut's plates)
+kept the shape error at 1.74 % at tt and 2.43 % at ff_hot. Its group was 77.6,
+72.3 and 80.1 e- at tt, ss_cold and ff_hot against 94.0, 87.9 and 96.7 e-,
+short of the 70 e- line at ff_hot. At the CI corners the output stages kept
+their margins (linearity bench, 160 fC impulse, with the longer Rf in place).
+
+================================  ==========  ==========  ==========
+Linearity bench, CSA extracted    tt          ss_cold     ff_hot
+================================  ==========  ==========  ==========
+pzamp sink peak                   138 uA      115 uA      169 uA
+pzamp driver, least               5.4 %       5.9 %       3.8 %
+SK opamp source margin            3.11        4.43        1.87
+SK opamp slew margin              1.87        2.02        1.50
+INL                               0.30 %      0.25 %      0.34 %
+================================  ==========  ==========  ==========
+
+At the crossing of ss, -40 C, 1.71 V and low passives (``ss_cold_low_rc`` of
+crossings/andivo_crossings.toml) the SK opamp's first-stage slew margin fell
+to 1.26, under its 1.3, with the source margin at 1.32, the pzamp's sink at
+168 uA with its driver at 1.5 % of its rest current, and the INL at 0.50 %.
+With the first cut's network and the longer Rf the same crossing gives a
+slew margin of 1.31 and a source margin of 1.298 (INL 0.46 %), so the larger
+network took 0.05 of slew margin where only 0.01 was left. The limit there is
+the first stage's fold current and not the class-AB output stages, and more
+fold current is standing current. The network is back at the first cut's R,
+C and C/2, and a smaller step was not run.
+
+False operating point of the loop bench with the longer Rf
+----------------------------------------------------------
+
+With Rf at 120 units, ``loop_csa`` at ff_hot found an operating point with IN
+at 2.83 V and CSA_OUT at 2.89 V, and its phase margin could not be measured.
+The pulse and noise benches, which start from a transient, were not affected.
+A transient start in ``loop_csa`` (``optran`` as in the channel benches) left
+the open-loop copy at another wrong state (IN at 0.466 V, 557 uA of supply,
+116.6 Ohm at 1 MHz) and broke the measurement at tt. The bench now gives
+Newton a ``.nodeset`` near the real levels of IN and CSA_OUT in both copies
+(the one that the low-noise core needed too, see below). With the longer Rf it gave 58.5, 65.4 and 52.2 deg at tt, ss_cold and ff_hot, an output
+resistance of 74, 62 and 85 Ohm at 1 MHz, and CSA_OUT at 0.527 V at ff_hot,
+as in the pulse bench.
+
+The model bench's decay fit does not see the longer string's delay
+------------------------------------------------------------------
+
+The model bench fits one exponential to CSA_OUT from 1.5 to 4.95 us after the
+charge. With Rf at 120 units the string's delay mode is still present in that
+window, so the fitted decay is 19.9 us at tt and the model's pole-zero error
+reads -27.2 %, while the channel's tail is 0.06 %. The model still meets its
+row (0.87 % at tt, against 1.11 % before), because the fit of the shaper
+output absorbs the difference. The model's tau_f and pz_error are therefore
+not physical figures with this network. A fit that starts later needs the
+triangle moved later in the model bench, which was not done, since the
+longer Rf was not kept.
+
 Supply current alternating in the wake-up bench
 -----------------------------------------------
 

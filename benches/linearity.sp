@@ -58,7 +58,7 @@ option reltol=1e-5
 * node voltages, then the pzamp driver and sink and the SK opamp output and first-stage currents
 set nodes = ( v(out) v(xdut.csa_out) v(xdut.pz_out) v(xdut.sk_out) v(xdut.xpz.sum) v(xdut.vref) )
 set pzamp = ( @m.xdut.xpz.xamp.xmd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpz.xamp.xms.msky130_fd_pr__nfet_01v8[id] )
-set skamp = ( @m.xdut.xsk.xamp.xp10.msky130_fd_pr__pfet_01v8[id] @m.xdut.xsk.xamp.xn9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsk.xamp.xp4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xsk.xamp.xp6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsk.xamp.xn8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsk.xamp.xp10.msky130_fd_pr__pfet_01v8[gm] v(xdut.xsk.xamp.x1) v(xdut.xsk.xamp.pg) )
+set skamp = ( @m.xdut.xsk.xamp.xp10.msky130_fd_pr__pfet_01v8[id] @m.xdut.xsk.xamp.xn9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsk.xamp.xp4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xsk.xamp.xp6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xsk.xamp.xn8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsk.xamp.xp10.msky130_fd_pr__pfet_01v8[gm] v(xdut.xsk.xamp.x1) v(xdut.xsk.xamp.pg) )
 save $nodes $pzamp $skamp
 
 * run every pulse from the settled state so that no charge piles up on the CSA

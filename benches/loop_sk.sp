@@ -33,7 +33,7 @@ let isup = -i(vdd)*1e6
 let ibuf = @m.xbuf.xmf.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
 let i2 = @m.xamp.xn9.msky130_fd_pr__nfet_01v8[id]*1e6
 let itail = @m.xamp.xnt.msky130_fd_pr__nfet_01v8[id]*1e6
-let ifold = @m.xamp.xp6.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+let ifold = @m.xamp.xp6.msky130_fd_pr__pfet_01v8[id]*1e6
 echo "op_sk_out_v = $&v(out)"
 echo "op_out_v = $&v(bout)"
 echo "op_x1_v = $&v(xamp.x1)"

@@ -2,9 +2,7 @@
 .subckt opamp INP INN OUT PD PDB IBN VDD VSS
 
 * pmos bias diode, 10 uA at gm/ID 8
-* Every copy of it carries the same degeneration, one 40 kOhm unit for each 5 uA finger.
-Xpb IBN IBN sb VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xrb VDD sb VSS sky130_fd_pr__res_high_po w=1 l=122 m=2
+Xpb IBN IBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * fold source gate filter, 1 MOhm and 5 pF to VDD
 * The fold sources copy the bias current 7.5 times, so its noise is cut here from 30 kHz.
@@ -15,18 +13,15 @@ Xrf4 vf3 vfp VSS sky130_fd_pr__res_high_po w=0.35 l=237
 Xcf vfp VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * nmos bias diode fed by a 5 uA copy, gm/ID 12
-Xpn nb IBN sn VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xrn VDD sn VSS sky130_fd_pr__res_high_po w=1 l=122
+Xpn nb IBN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* cascode gate, 3 uA through a diode at the cascode density and 234 kOhm
-* The drop across the resistor sets the fold sources' VSD and their 0.2 V degeneration, so it
-* tracks both over corners. With pfet_01v8 cascodes that drop put vbc at 0.1 V at ss_cold and
-* the fold sources in triode, so the cascodes and this diode are lvt (vbc 0.44 V there).
-Xpc vd vd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.5 ad=0.652 as=0.652 pd=5.08 ps=5.08
-Xrc vd vbc VSS sky130_fd_pr__res_high_po w=0.35 l=234
+* cascode gate, 3 uA through a diode at the cascode density and 158 kOhm
+* The drop across the resistor sets the fold sources' VSD, so it tracks the cascodes over corners.
+Xpc vd vd VDD VDD sky130_fd_pr__pfet_01v8 w=2.25 l=0.5 ad=0.652 as=0.652 pd=5.08 ps=5.08
+Xrc vd vbc VSS sky130_fd_pr__res_high_po w=0.35 l=150
 Xnc vbc nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* filter, 2 pF to VDD with the 234 kOhm for a corner near 340 kHz
+* filter, 2 pF to VDD with the 158 kOhm for a corner near 500 kHz
 Xcc_vbc vbc VDD sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * output source gate bias, 4 uA into a diode at a tenth of the source
@@ -50,17 +45,12 @@ Xn1 fa INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=18 ad=2.9 as=2.9 pd
 Xn2 fb INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * fold sources, 75 uA each, sized for the falling slew
-Xp3 fa vfp s3 VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xp4 fb vfp s4 VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* fold source degeneration, 0.2 V at tt
-* It cuts their noise current by about half in power at the same VSD.
-Xr3 VDD s3 VSS sky130_fd_pr__res_high_po w=1 l=122 m=15
-Xr4 VDD s4 VSS sky130_fd_pr__res_high_po w=1 l=122 m=15
+Xp3 fa vfp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xp4 fb vfp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * fold cascodes, 30 uA each at gm/ID 12
-Xp5 nm vbc fa VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 m=3 ad=2.175 as=2.175 pd=15.58 ps=15.58
-Xp6 x1 vbc fb VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 m=3 ad=2.175 as=2.175 pd=15.58 ps=15.58
+Xp5 nm vbc fa VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 m=3 ad=2.175 as=2.175 pd=15.58 ps=15.58
+Xp6 x1 vbc fb VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 m=3 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * fold mirror, gm/ID 4.5 and 36 um2 each for low noise
 Xn7 nm nm VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -93,11 +83,10 @@ Xry VDD y VSS sky130_fd_pr__res_high_po w=0.35 l=38
 Xcy y VDD sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * y offset source, two fold source fingers, 10 uA
-* It carries most of Xny's standing current, so the resistor drops only about 0.24 V at tt and y
+* It carries most of Xny's standing current, so the resistor drops only about 0.15 V and y
 * can rise no further than that while the output sinks, as x1 did.
-Xpy1 y vfp sy VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xpy2 y vfp sy VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xry1 VDD sy VSS sky130_fd_pr__res_high_po w=1 l=122 m=2
+Xpy1 y vfp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xpy2 y vfp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * miller capacitor 16 pF with nulling resistor
 Xrz x1 zc VSS sky130_fd_pr__res_high_po w=1 l=12
@@ -131,8 +120,6 @@ Cw_pgd pgd VSS 10f
 Cw_tail tail VSS 40f
 Cw_fa fa VSS 30f
 Cw_fb fb VSS 30f
-Cw_s3 s3 VSS 20f
-Cw_s4 s4 VSS 20f
 Cw_nm nm VSS 15f
 Cw_x1 x1 VSS 20f
 Cw_pg pg VSS 15f

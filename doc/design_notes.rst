@@ -223,6 +223,37 @@ device came out 2 to 11 % over its single-device figure. The ln core's
 device is sized from tools/input_noise.py's table, and its measured groups
 replace these estimates in the datasheet.
 
+The ln core was then built and the levers tried, each measured by the noise
+bench with the charge amplifier extracted (doc/records/enc_attempt_ln_1.txt to
+enc_attempt_ln_3.txt). The groups of the core as kept, at ff_hot, against
+their lines:
+
+=========================================  ==========  =========  ==========================================
+Group                                      ln e-       ln line    What the lever gave
+=========================================  ==========  =========  ==========================================
+Input device (125 um2, 0.15 um, 620 uA)    232.6       245        met; 218 to 225 e- alone in the table
+CSA, other devices                         106.1       90         the fold source's resistor is 72 e-; more
+                                                                  volts across it leave no VSD at ss_cold
+Rf, R_pz and leakage (added)               73.6        60         57.9 e- with 120 Rf units, but 1/a fell and
+                                                                  the ENC only by 1.4 e-; not kept
+R_d and R2                                 72.1        60         not tried: a lower R_d needs a larger C_d
+Sallen-Key network                         96.7        70         80.1 e- at 1.5 times C, but the slew margin
+                                                                  fell to 1.26 at the cold crossing; not kept
+SK opamp                                   104.9       80         99.4 e- with degenerated fold sources, but
+                                                                  worse supply rejection and a source margin
+                                                                  of 1.19 at the cold crossing; not kept
+pzamp                                      60.9        50         not tried
+Bias and VREF                              15.8        16         met
+Total                                      317.8       299        315.3 e- at best (attempt 3)
+=========================================  ==========  =========  ==========================================
+
+Only the input device's and the bias lines are met. Every other line costs
+either standing current, which the power row does not leave, or margin at the
+coldest low-supply crossing, where the Sallen-Key opamp's first stage and its
+source are at 1.31 and 1.30 against their 1.3. The ln variant's ENC row
+therefore stays unmet at ff_hot with its three attempts, and it is met at tt
+(268.5 e-) and ss_cold (227.6 e-).
+
 Noisy fold-cascode gate in the CSA
 ----------------------------------
 

@@ -250,7 +250,7 @@ Total                                      317.8       299        315.3 e- at be
 Only the input device's and the bias lines are met. Every other line costs
 either standing current, which the power row does not leave, or margin at the
 coldest low-supply crossing, where the Sallen-Key opamp's first stage and its
-source are at 1.31 and 1.30 against their 1.3. The ln variant's ENC row
+source are both at 1.31 against their 1.3 (crossings record). The ln variant's ENC row
 therefore stays unmet at ff_hot with its three attempts, and it is met at tt
 (268.5 e-) and ss_cold (227.6 e-).
 

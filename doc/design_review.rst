@@ -406,3 +406,94 @@ does not catch it, as DR39 says.
        0.89 mV (the simulator's node shunts on the VREF string). The planted
        slip tests/faults/vref_bypass_with_rst.patch is not caught, since it
        moves OUT by under 0.3 mV. Listed in signoff/pending.
+   * - DR40
+     - A 10 mV sine on VDD moves OUT by 1.16 mV at 1 MHz at ff_hot
+       (18.7 dB), through the CSA's Miller current and its input drain.
+     - serious
+     - Not built in this release. The supply-path work in both variants
+       follows the low-noise variant.
+     - ``psrr`` at every corner in both variants: PSRR_TABLE. Listed in
+       signoff/pending.
+   * - DR41
+     - signoff noted ``bias_start`` and ``xhigh_noise`` as never run, so the
+       premise that the res_xhigh_po bodies are silent in .noise, on which the
+       noise bench adds their 4kT/R, was not judged.
+     - minor
+     - The row ``xhigh_silent`` holds ``xhigh_noise_ratio`` (one R_u unit's
+       simulated density over its sqrt(4kTR)) at most 0.1; a body with its
+       own thermal noise reads about 1, the contact heads alone 0.023.
+       ``bias_start`` is removed: the wakeup bench's ``startup_us`` reads all
+       four bias outputs in the whole channel, and its other figures had no
+       limit.
+     - The row ``xhigh_silent`` at every corner (0.0232, 0.0226 and 0.0227 at
+       tt, ss_cold and ff_hot) in both variants.
+   * - DR42
+     - cells/buffer.spice and a design note said that an nfet with source,
+       drain and body on VSS shows only its overlap capacitance in .ac,
+       which a one-device deck does not reproduce.
+     - minor
+     - The comment and the note give the one-device deck's figures (4.41 pF
+       at 1 MHz for 30 by 20 um at 0.82 V, equal to its cgg) and say that the
+       old deck's wiring can no longer be checked.
+     - A one-device ngspice deck at tt on the kit's combined models, not
+       committed. The kit notes carry the same result.
+   * - DR43
+     - Two leftover merge separators in doc/design_notes.rst turned a
+       paragraph into a section title.
+     - minor
+     - Removed, with a third that broke the gain-sigma table.
+     - doc/design_notes.rst parsed by docutils without a warning.
+   * - DR44
+     - In the wakeup bench i(VDD) alternated by about 12 uA from one step to
+       the next at tt, so ``supply_settle_us`` was not trusted.
+     - minor
+     - The cause was trapezoidal integration of the capacitors on the ideal
+       supply. The wake-up transient runs with ``method=gear``, and the post
+       script refuses the settling figure if i(VDD) still changes by more
+       than 0.1 % from one step to the next (``supply_step_ua``).
+     - ``wakeup`` prints ``supply_settle_us`` of 32.4, 37.8 and 28.4 us at
+       tt, ss_cold and ff_hot (the VREF bypass edge), with the step change
+       at 3.3e-5 uA at tt. It has no row.
+   * - DR45
+     - The low-noise variant's budget assumed current that the power row
+       does not leave, and summed to the row with no margin.
+     - serious
+     - The budget was rebuilt at channel level with each group's current
+       beside its ENC (design notes, "Channel budget for the low-noise
+       core") before the core was drawn, with the lines that the levers
+       cannot meet named there. The levers were tried and measured: LEVERS.
+     - ``noise`` prints every group at every corner in both variants; the
+       ln attempts are doc/records/enc_attempt_ln_1.txt to
+       enc_attempt_ln_3.txt. LN_ENC
+   * - DR46
+     - The supply-rejection budget gave the CSA the whole row, while the
+       follower's drain and the SK opamp add at OUT too.
+     - serious
+     - Not built in this release; the per-path budget is in the plan for
+       the supply-path work.
+     - To come: ``psrr`` printing each block's share in both variants.
+       Listed in signoff/pending under the supply-rejection rows.
+   * - DR47
+     - Holding the input cascode's gate leaves at least 0.08 mV of supply
+       ripple on the input drain through the cascode's output conductance.
+     - serious
+     - Not built in this release (supply-path work).
+     - To come: ``psrr``'s CSA share in both variants.
+   * - DR48
+     - The CSA loop's crossover scales as 1 / C_IN, so at small detector
+       capacitance the ENC comes from a loop with less margin.
+     - minor
+     - The record doc/records/enc_detector_capacitance.txt (``make
+       detector-record``) runs loop_csa, pulse and noise at 0, 5, 10, 20 and
+       33 pF at tt in both variants, and fits the ENC only where the margin
+       is at least 45 deg.
+     - DETECTOR
+   * - DR49
+     - Only leaf cells take a layout key, and the rails stay ideal in an
+       extraction of capacitance only, so a drawn macro could still be
+       simulated with schematic networks and ideal rails.
+     - serious
+     - Not built in this release; it belongs to the hard-macro work, where
+       pznet and sknet become leaf cells with layout keys and a bench adds the
+       rails' resistance.
+     - To come with the drawn macro.

@@ -96,14 +96,14 @@ layout-png: layout
 		$(KLAYOUT_PYTHON) layout/plot.py build/gds/$$variant/csa.gds doc/csa_layout_$$variant.png 1200 520 || exit 1; \
 	done
 
-# Crossings outside CI: make crossings STATE="what the design is"
+# Crossings outside CI: make crossings VARIANT=base|ln STATE="what the design is"
 CROSSINGS := ss_cold_low_rc,ff_hot_low_supply,ff_hot_high_rc,ss_cold_high_supply_low_rc
 crossings: setup
 	@test -n "$(STATE)" || { echo "set STATE"; exit 1; }
 	$(PYTHON) tools/record.py --config crossings/andivo_crossings.toml \
-		--bench loop_csa loop_pz loop_sk pulse linearity wakeup supply psrr --corners $(CROSSINGS) -j 4 \
-		--title "Crossings outside CI" --state "$(STATE)" --command "make crossings STATE=" \
-		--out doc/records/crossings.txt
+		--bench loop_csa loop_pz loop_sk pulse linearity wakeup supply psrr --corners $(CROSSINGS) -j 4 --variant $(VARIANT) \
+		--title "Crossings outside CI, $(VARIANT) variant" --state "$(STATE)" --command "make crossings VARIANT=$(VARIANT) STATE=" \
+		--out doc/records/crossings$(RECORD_SUFFIX).txt
 
 # Long sweeps on the model, recorded in doc/records
 MODEL_RUN := build/sweeps/model/spec/model/tt

@@ -84,6 +84,33 @@ operating point. VREF's 60 Hz filter and the block mirror gate's filter are
 bypassed until a second timer's edge, 28 to 38 us after PD falls, so that
 both have charged from their sources before they are opened.
 
+Variants
+--------
+
+The channel comes in two variants with the same ports, cells and rows. They
+differ only in the charge amplifier's core, which sets the noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Input device
+     - Rows
+   * - base
+     - nfet_01v8, 3328 um x 0.15 um (499 um2), 620 uA, as the specification
+       names it
+     - Every row is met at every corner except the ENC (428 e- at ff_hot,
+       out of reach with this device) and the two supply-rejection rows of
+       the project's own (37.5 and 18.7 dB at ff_hot).
+   * - ln (low noise)
+     - nfet_01v8_lvt, 832 um x 0.15 um (125 um2), 620 uA
+     - Every row is met at every corner except the ENC at ff_hot (318 e-;
+       269 e- at tt and 228 e- at ss_cold meet it) and the upper
+       supply-rejection row at ff_hot (27.2 dB).
+
+Choose the ln variant for the lowest noise. Both draw 2.159 mW at tt, and
+their pulse, gain, timing and power-down figures agree within 0.5 %.
+
 Results
 -------
 
@@ -93,125 +120,127 @@ resistance and capacitance). The source column says where the figure comes
 from. *CSA extracted* means the charge amplifier simulated from its drawn
 layout (Magic extraction, capacitance only) and every other block from its
 schematic with estimated wire loads. Every figure except the sweeps comes from
-``signoff run signoff/andivo.toml`` and ``signoff run signoff/csa.toml``
-(``make check``) on 2026-12-23, and the bench is named in the last column.
+``signoff run signoff/andivo.toml -D variant=base|ln`` and ``signoff run
+signoff/csa.toml -D variant=base|ln`` (``make check``) on 2026-12-23, and the
+bench is named in the last column. The corner of each worst value is given in
+parentheses.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 18 10 14 18
+   :widths: 24 14 18 18 12 14
 
    * - Figure
      - Limit
-     - Value
-     - Corner
+     - base
+     - ln
      - Source
      - Bench
    * - ENC at 10 pF, shaper output
      - at most 300 e-
-     - 428 e-, out of reach (see Noise)
-     - ff_hot
+     - 428 e- (ff_hot), out of reach (see Noise)
+     - 318 e- (ff_hot), unmet; 269 e- at tt, 228 e- at ss_cold (see Noise)
      - CSA extracted
      - ``noise``
    * - Conversion gain at OUT
      - 2.125 to 2.875 mV/fC
      - 2.193 to 2.771 mV/fC
-     - ss_cold, ff_hot
+     - 2.191 to 2.769 mV/fC
      - CSA extracted
      - ``pulse``
    * - Integral nonlinearity, 0 to 160 fC
      - at most 1 %
-     - 0.32 %
-     - ff_hot
+     - 0.32 % (ff_hot)
+     - 0.33 % (ff_hot)
      - CSA extracted
      - ``linearity``
    * - Residual tail 2 us after the peak
      - at most 0.5 %
-     - 0.140 %
-     - ss_cold
+     - 0.140 % (ss_cold)
+     - 0.140 % (ss_cold)
      - CSA extracted
      - ``pulse``
    * - Residual tail, 20 mismatch samples at each corner
      - at most 0.5 %
-     - 0.235 %
-     - ss_cold
+     - 0.235 % (ss_cold)
+     - 0.198 % (ss_cold)
      - CSA extracted
      - ``pulse``
    * - Wake-up to OUT within 2 mV of its settled value
      - at most 50 us
-     - 19.6 us
-     - ss_cold
+     - 19.6 us (ss_cold)
+     - 19.6 us (ss_cold)
      - CSA extracted
      - ``wakeup``
    * - Active power
      - at most 2.2 mW
-     - 2.159 mW
-     - tt
+     - 2.159 mW (tt)
+     - 2.159 mW (tt)
      - CSA extracted
      - ``supply``
    * - Power-down current, reference included
      - at most 2 uA
-     - 0.33 uA
-     - ff_hot
+     - 0.33 uA (ff_hot)
+     - 0.33 uA (ff_hot)
      - CSA extracted
      - ``supply``
    * - Shaping time constant 1/a, fitted at OUT
      - 142.5 to 157.5 ns
-     - 154.6 ns
-     - tt
+     - 154.6 ns (tt)
+     - 154.7 ns (tt)
      - CSA extracted
      - ``pulse``
    * - Pulse shape error
      - at most 3 %
-     - 1.81 %
-     - ff_hot
+     - 1.81 % (ff_hot)
+     - 1.82 % (ff_hot)
      - CSA extracted
      - ``pulse``
    * - CSA loop phase margin, RST open and closed
      - at least 45 deg
-     - 52.0 deg
-     - ff_hot
+     - 52.0 deg (ff_hot)
+     - 52.0 deg (ff_hot)
      - CSA extracted
      - ``loop_csa``
    * - CSA loop phase margin, drawn block alone
      - at least 45 deg
-     - 52.0 deg
-     - ff_hot
+     - 52.0 deg (ff_hot)
+     - 52.0 deg (ff_hot)
      - extracted layout
      - ``loop_csa`` (csa.toml)
    * - PZ stage loop phase margin
      - at least 45 deg
-     - 51.9 deg
-     - ff_hot
+     - 51.9 deg (ff_hot)
+     - 51.9 deg (ff_hot)
      - schematic
      - ``loop_pz``
    * - SK opamp loop phase margin
      - at least 45 deg
-     - 79.7 deg
-     - ff_hot
+     - 79.7 deg (ff_hot)
+     - 79.7 deg (ff_hot)
      - schematic
      - ``loop_sk``
-   * - Bias start-up, supply current within 2 %
+   * - Bias start-up, the four bias outputs within 2 %
      - at most 10 us
-     - 8.7 us
-     - ss_cold
+     - 8.7 us (ss_cold)
+     - 8.6 us (ss_cold)
      - CSA extracted
      - ``wakeup``
    * - Model peak against transistors, 80 fC triangle
      - at most 2 %
-     - 1.12 %
-     - ff_hot
+     - 1.12 % (ff_hot)
+     - 1.18 % (ff_hot)
      - model and CSA extracted
      - ``model``
    * - ENC, stretch
      - at most 200 e-
-     - 428 e-, unmet
-     - ff_hot
+     - 428 e- (ff_hot), unmet
+     - 318 e- (ff_hot), unmet
      - CSA extracted
      - ``noise``
    * - Peaking time, stretch
      - 212 to 259.2 ns
      - 231 to 337 ns, unmet at tt and ss_cold
-     - ff_hot, ss_cold
+     - 230 to 335 ns, unmet at tt and ss_cold
      - CSA extracted
      - ``pulse``
 
@@ -220,41 +249,49 @@ specification's:
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 18 10 14 18
+   :widths: 24 14 18 18 12 14
 
    * - Figure
      - Limit
-     - Value
-     - Corner
+     - base
+     - ln
      - Source
      - Bench
    * - Noise that the buffer and its load add at OUT, in quadrature
      - at most 150 e-
-     - 122 e-
-     - ff_hot
+     - 122 e- (ff_hot)
+     - 122 e- (ff_hot)
      - CSA extracted
      - ``noise``
    * - Conversion gain, 20 mismatch samples at each corner
      - 2.125 to 2.875 mV/fC
      - 2.185 to 2.801 mV/fC
-     - ss_cold, ff_hot
+     - 2.177 to 2.792 mV/fC
      - CSA extracted
      - ``pulse``
+   * - res_xhigh_po body silent in .noise, density over sqrt(4kTR)
+     - at most 0.1
+     - 0.023 (tt)
+     - 0.023 (tt)
+     - one-resistor deck
+     - ``xhigh_noise``
    * - Supply rejection at OUT, 10 and 100 kHz
      - at least 40 dB
-     - 37.5 dB, unmet
-     - ff_hot
+     - 37.5 dB (ff_hot), unmet
+     - 46.0 dB (ff_hot)
      - CSA extracted
      - ``psrr``
    * - Supply rejection at OUT, 1 and 5 MHz
      - at least 30 dB
-     - 18.7 dB, unmet
-     - ff_hot
+     - 18.7 dB (ff_hot), unmet
+     - 27.2 dB (ff_hot), unmet
      - CSA extracted
      - ``psrr``
 
-The gain keeps 3.2 % of margin to its lower limit at ss_cold and 3.6 % to its
-upper limit at ff_hot. The peaking-time stretch row is unmet by design: the
+The gain keeps 3.1 to 3.2 % of margin to its lower limit at ss_cold and 3.6
+to 3.7 % to its upper limit at ff_hot. The start-up row's figure reads the
+currents of the four bias outputs; the supply current settles 28 to 38 us
+after release, on the VREF filter's own bypass edge (``supply_settle_us``). The peaking-time stretch row is unmet by design: the
 stages' bandwidths, chosen for noise, add about 45 ns to the ideal 235.6 ns, and
 at ss_cold the passives alone put the ideal peak near 282 ns.
 
@@ -333,7 +370,7 @@ Supply current
    :header-rows: 1
 
    * - Block
-     - Current at tt
+     - Current at tt, either variant
    * - charge amplifier
      - 770 uA
    * - PZ stage amplifier
@@ -348,13 +385,15 @@ Supply current
      - 9 uA
 
 The ``supply`` bench gives each block its own supply in a copy of the channel
-and checks their sum against the channel's own current.
+and checks their sum against the channel's own current. The ln core keeps the
+base's currents.
 
 .. figure:: wakeup.png
 
    OUT and the supply current after PD falls at 5 us, tt, CSA extracted
-   (``signoff sim signoff/andivo.toml wakeup``, ``make plots``). The supply
-   current alternates by about 1 % from one time step to the next; the plot
+   (``signoff sim signoff/andivo.toml wakeup``, ``make plots``), base. The
+   plot was drawn before the bench moved to gear integration, when the supply
+   current alternated by about 1 % from one time step to the next, and it
    draws the mean of two steps over the raw trace.
 
 Supply rejection
@@ -391,6 +430,23 @@ resistor included, and gives OUT's rejection of it:
      - 37.5 dB
      - 18.7 dB
      - 26.6 dB
+   * - tt, ln
+     - 60.8 dB
+     - 51.3 dB
+     - 36.8 dB
+     - 30.4 dB
+   * - ss_cold, ln
+     - 48.4 dB
+     - 52.1 dB
+     - 47.5 dB
+     - 32.2 dB
+   * - ff_hot, ln
+     - 66.9 dB
+     - 46.0 dB
+     - 27.2 dB
+     - 27.6 dB
+
+The rows without a variant are the base's.
 
 VREF is a 15-of-19 divider from VDD, and the PZ stage passes it to the shaper
 at unity, so it is now filtered at 55 to 65 Hz by 27 MOhm of res_high_po and
@@ -405,8 +461,11 @@ capacitor must carry a current from VDD that only the input device can supply,
 and its fold node follows VDD into IN through the input device's gate-drain
 capacitance. A Miller-current feed in the drawn amplifier cut the amplifier's
 path at 5 MHz but turned its phase against the other paths at 1 MHz, so it was
-not kept. The two supply-rejection rows are listed in signoff/pending with
-their best figures.
+not kept. The ln core's input device has under a third of the base's
+gate-drain capacitance, so the ln variant meets the lower row at every corner
+and misses the upper one at ff_hot only. The rows that are missed are listed
+in signoff/pending, each narrowed to the variant it concerns, with their best
+figures.
 
 Noise
 -----
@@ -417,8 +476,9 @@ generators out, the thermal noise of the res_xhigh_po bodies (Rf and R_pz,
 behavioural resistors in the kit's model) and the shot noise of the 1 nA
 leakage, so the ``noise`` bench adds 4kT/R for each body and 2qI for the
 leakage at IN, integrated through the simulated transfer to the shaper output.
-The estimate rests on the kit's flicker-noise model of nfet_01v8 at minimum
-length. Groups of generators, from ``signoff run signoff/andivo.toml``:
+The estimate rests on the kit's flicker-noise models of nfet_01v8 and
+nfet_01v8_lvt at minimum length. Groups of generators, base, from ``signoff
+run signoff/andivo.toml``:
 
 .. list-table::
    :header-rows: 1
@@ -518,6 +578,84 @@ other generators reduced) at ff_hot on the schematic, and the drawn charge
 amplifier gives 428 e-. An nfet_01v8_lvt input device, with about a quarter of
 the flicker density, is the route to 300 e- and below, outside this
 specification.
+
+The low-noise variant takes that route. Its nfet_01v8_lvt has about a seventh
+of nfet_01v8's flicker noise voltage, so the input device is set by white
+noise and its capacitance, and a small gate is best. ``make input-noise``
+(tools/input_noise.py) simulates the device alone over length (0.15 to
+0.5 um), gate area (80 to 400 um2) and current (500 to 700 uA), with the input
+capacitance from a 1 MHz AC run, and writes tables/input_noise.txt. Its
+minimum is flat at 0.15 um between 80 and 125 um2 (218 to 225 e- alone at
+ff_hot, 620 uA), and the ln core takes 125 um2, whose AC input capacitance in
+the channel is 1.29 pF. Groups of generators, ln, from ``signoff run
+signoff/andivo.toml -D variant=ln``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_cold
+     - ff_hot
+   * - CSA input device (nfet_01v8_lvt, 832 um x 0.15 um, 620 uA)
+     - 181 e-
+     - 138 e-
+     - 233 e-
+   * - CSA, other devices
+     - 75 e-
+     - 55 e-
+     - 106 e-
+   * - PZ network (R_d, R2)
+     - 70 e-
+     - 66 e-
+     - 72 e-
+   * - PZ stage amplifier
+     - 54 e-
+     - 47 e-
+     - 61 e-
+   * - Sallen-Key network
+     - 94 e-
+     - 88 e-
+     - 97 e-
+   * - Sallen-Key opamp
+     - 105 e-
+     - 99 e-
+     - 105 e-
+   * - bias and VREF
+     - 16 e-
+     - 16 e-
+     - 16 e-
+   * - Rf, R_pz and leakage, added
+     - 73 e-
+     - 71 e-
+     - 74 e-
+   * - total at the shaper output
+     - 268 e-
+     - 228 e-
+     - 318 e-
+   * - at OUT
+     - 294 e-
+     - 254 e-
+     - 341 e-
+   * - added by the buffer and its load
+     - 121 e-
+     - 113 e-
+     - 122 e-
+
+The ln variant meets the ENC row at tt and ss_cold and misses it at ff_hot by
+18 e-. There the input device gives 233 e-, which leaves 189 e- for every
+other group, and they add 216 e-. The shared groups were cut where it cost no
+standing current, since the power row leaves 22 uA at tt: a 120-unit Rf took
+the added group to 58 e- but shortened 1/a and moved the ENC by 1.4 e- only,
+larger Sallen-Key capacitors took the network to 80 e- but left the Sallen-Key
+opamp 1.26 of slew margin at the coldest low-supply crossing against its 1.3,
+and degenerated fold sources took the Sallen-Key opamp to 99 e- but worsened
+the supply rejection and its source margin there. None of the three was
+kept. The three attempts are recorded in doc/records/enc_attempt_ln_1.txt to
+enc_attempt_ln_3.txt (317.8, 316.4 and 315.3 e- at ff_hot), and the design
+notes give the budget with each group's current.
+
+DETECTOR_DS
 
 .. figure:: noise_spectrum.png
 
@@ -621,16 +759,24 @@ Layout
 ------
 
 The charge amplifier with its feedback network is drawn by layout/csa.py (gdstk)
-as two abutting cells, csa_amp (396.6 x 197.2 um) and csa_feedback
-(56.5 x 170.1 um). ``signoff run signoff/csa.toml`` finds no DRC error in the
-kit's KLayout deck or in Magic's full rules and matches both cells in netgen.
-Extracted, the charge amplifier has 2.97 pF of wiring capacitance and 4.95 pF of
-AC input capacitance at tt, and the wiring adds 1.4 to 1.6 % to the ENC. The
-other blocks are not drawn.
+as two abutting cells, csa_amp and csa_feedback, in both variants. Only the
+input device's array differs: the base's csa_amp is 396.6 x 197.2 um and the
+ln core's 396.6 x 172.2 um, each with csa_feedback 56.5 um wide beside it.
+``signoff run signoff/csa.toml -D variant=base|ln`` finds no DRC error in the
+kit's KLayout deck or in Magic's full rules and matches both cells in netgen
+in each variant. Extracted, the base's csa_amp has 2.89 pF of wiring
+capacitance and 4.95 pF of AC input capacitance at tt, and the wiring adds 1.4
+to 1.6 % to the ENC. The ln core's has 2.53 pF of wiring and 1.29 pF of input
+capacitance, and its wiring adds 0.7 % to the ENC. The other blocks are not
+drawn.
 
 .. figure:: csa_layout_base.png
 
-   The charge amplifier's layout (``make layout-png``).
+   The base charge amplifier's layout (``make layout-png``).
+
+.. figure:: csa_layout_ln.png
+
+   The ln charge amplifier's layout (``make layout-png``).
 
 What was not run
 ----------------
@@ -648,7 +794,14 @@ What was not run
   supply, passives against transistors) were run once with ``make crossings``
   (doc/records/crossings.txt). Every row of the specification holds there,
   with the shape error at 2.97 % at ff, 85 C, 1.71 V, and the supply-rejection
-  rows miss (35.5 and 20.5 dB at ff, 85 C with high passives).
+  rows miss (35.5 and 20.5 dB at ff, 85 C with high passives). That record is
+  the base's. The ln variant's run (doc/records/crossings_ln.txt) holds
+  the same rows, with its lower supply-rejection row met (41.3 dB at worst),
+  except the CSA loop at ss, -40 C, 1.71 V with low passives, whose margin
+  with RST closed could not be measured because the bench's second operating
+  point landed on a false solution. It is listed in signoff/pending.
+- The model sweeps (linearity, noise spectrum, temperature and supply) and the
+  plots of the pulse, the noise spectrum and the wake-up were run on the base.
 - ngspice has no periodic noise analysis, and its devices are silent in
   transient, so every noise figure is a ``.noise`` estimate.
 - The open items are listed in signoff/pending with their reasons.

@@ -11,7 +11,10 @@ drawing the charge amplifier, each found in the runs of its extracted netlist,
 and were fixed in the layout, the schematic or the configurations. DR33 to
 DR39 came from a review of the channel with the charge amplifier drawn, and
 were fixed in the benches, the build and the PZ, buffer, bias and Sallen-Key
-cells. The last column names the bench or test that
+cells. DR40 to DR49 came from a review of the built specification and of
+the plan for the low-noise variant and the hard macro; DR41 to DR45 and DR48
+are built with the low-noise variant, and DR40, DR46, DR47 and DR49 belong to
+the supply-path and hard-macro work that follows it. The last column names the bench or test that
 covers it and what that bench gave in
 ``signoff run signoff/andivo.toml`` at the CI corners (tt, ss_cold, ff_hot),
 with the charge amplifier extracted from its layout and the other blocks on
@@ -412,7 +415,8 @@ does not catch it, as DR39 says.
      - serious
      - Not built in this release. The supply-path work in both variants
        follows the low-noise variant.
-     - ``psrr`` at every corner in both variants: PSRR_TABLE. Listed in
+     - ``psrr`` at every corner in both variants: the base gives 18.7 dB at 1 MHz and 37.5 dB at
+       100 kHz at ff_hot, the ln variant 27.2 and 46.0 dB. Listed in
        signoff/pending.
    * - DR41
      - signoff noted ``bias_start`` and ``xhigh_noise`` as never run, so the
@@ -461,10 +465,18 @@ does not catch it, as DR39 says.
      - The budget was rebuilt at channel level with each group's current
        beside its ENC (design notes, "Channel budget for the low-noise
        core") before the core was drawn, with the lines that the levers
-       cannot meet named there. The levers were tried and measured: LEVERS.
+       cannot meet named there. The levers were tried and measured: the ln input device at 125 um2
+       from tools/input_noise.py's table (kept), Rf as 120 units (the added
+       group from 74 to 58 e-, the ENC by 1.4 e- only, not kept), the
+       Sallen-Key capacitors one and a half times (80 e-, but 1.26 of slew
+       margin at the coldest crossing, not kept) and degenerated fold
+       sources in the Sallen-Key opamp (99 e-, but a worse supply rejection
+       and a 1.19 source margin there, not kept).
      - ``noise`` prints every group at every corner in both variants; the
        ln attempts are doc/records/enc_attempt_ln_1.txt to
-       enc_attempt_ln_3.txt. LN_ENC
+       enc_attempt_ln_3.txt. The
+       ln variant gives 268.5, 227.6 and 317.8 e- at tt, ss_cold and ff_hot,
+       so its row stays open at ff_hot, listed in signoff/pending.
    * - DR46
      - The supply-rejection budget gave the CSA the whole row, while the
        follower's drain and the SK opamp add at OUT too.

@@ -82,6 +82,8 @@ layout/csa.py draws the charge amplifier in gdstk as two cells that abut: csa_am
 
 ![Charge amplifier layout, base core](doc/csa_layout_base.png)
 
+![Charge amplifier layout, ln core](doc/csa_layout_ln.png)
+
 `make layout` writes build/gds/VARIANT/csa_amp.gds, csa_feedback.gds and the picture cell csa.gds for each core; `make extract` runs Magic's extraction through `signoff extract` and merges the parallel fingers of each device into one line with m (layout/merge.py), which keeps every capacitor and runs the channel benches four times faster; `make layout-png` redraws doc/csa_layout_VARIANT.png. `signoff run signoff/csa.toml -D variant=base|ln` finds, in each core, no DRC error in the kit's KLayout deck or in Magic's full rules, matches both cells in netgen, and holds the loop row on the drawn block alone, with the planted fault tests/faults/resistor_link_missing.patch (every resistor string one link short) caught by LVS.
 
 | Figure | base csa_amp | ln csa_amp | csa_feedback (either) |
@@ -153,7 +155,7 @@ The supply bench measures each block on its own supply in a copy of the channel 
 
 ### Crossings outside CI
 
-`make crossings` runs the loop, pulse, linearity, wake-up, supply and supply-rejection benches at four crossings of the specification's ranges (ss at -40 C and 1.71 V with low passives, ff at 85 C and 1.71 V with low passives, ff at 85 C with high passives, ss at -40 C and 1.89 V with low passives) and writes every figure to doc/records/crossings.txt. With the charge amplifier extracted, every row of the specification holds there, with thin margins at the 1.71 V crossings (shape error 2.97 % at ff, 85 C; the SK opamp's source and slew margins 1.31 at ss, -40 C). The supply-rejection rows miss there as at the CI corners (35.5 and 20.5 dB at ff, 85 C with high passives), and that case is on the pending list. The record was made on the base before the bias start-up bench was removed, and the ln variant has not been run at the crossings; both are on the pending list.
+`make crossings` runs the loop, pulse, linearity, wake-up, supply and supply-rejection benches at four crossings of the specification's ranges (ss at -40 C and 1.71 V with low passives, ff at 85 C and 1.71 V with low passives, ff at 85 C with high passives, ss at -40 C and 1.89 V with low passives) and writes every figure to doc/records/crossings.txt. With the charge amplifier extracted, every row of the specification holds there, with thin margins at the 1.71 V crossings (shape error 2.97 % at ff, 85 C; the SK opamp's source and slew margins 1.31 at ss, -40 C). The supply-rejection rows miss there as at the CI corners (35.5 and 20.5 dB at ff, 85 C with high passives), and that case is on the pending list. That record is the base's, made before the bias start-up bench was removed. `make crossings VARIANT=ln` wrote doc/records/crossings_ln.txt, where the ln variant holds the same rows, its lower supply-rejection row included (41.3 dB at worst), except the CSA loop at ss, -40 C, 1.71 V with low passives: with RST closed the loop bench's second operating point landed on a false solution there, so that margin was not measured (68.2 deg with RST open). Both are on the pending list.
 
 ### Operating points
 

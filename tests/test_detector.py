@@ -72,3 +72,23 @@ def test_shortfall_between_stable_points_is_named():
     points = line((5, 10, 20))
     points[1]["margin_closed_deg"] = 44.0
     assert "only, with shortfalls between them" in detector.stable_range(points)
+
+
+def test_oscillating_point_is_listed_and_not_fitted():
+    print("checking that a point whose loop oscillates is listed but not fitted")
+    points = [point(5, 290, 50), point(10, 390, 60), point(20, 610, 60)]
+    points.insert(0, {"cdet_pf": 0.0, "margin_open_deg": -30.5, "margin_closed_deg": -31.1, "crossover_mhz": 109.0,
+                      "oscillates": True})
+    slope, intercept, used = detector.fit(points)
+    assert used == [5.0, 10.0, 20.0]
+    lines = detector.table(points)
+    assert lines[1].endswith(detector.OSCILLATES)
+    assert " - " in lines[1]
+
+
+def test_oscillating_mark_with_a_positive_margin_fails():
+    print("checking that a point marked as oscillating must have a negative margin")
+    bad = {"cdet_pf": 1.0, "margin_open_deg": 10.0, "margin_closed_deg": 5.0, "crossover_mhz": 80.0,
+           "oscillates": True}
+    with pytest.raises(detector.FitError):
+        detector.check_point(bad)

@@ -25,6 +25,8 @@ COLUMNS = (
     ("gain_mv_per_fc", "pulse", "gain_mv_per_fc"),
 )
 SEEN_PF = ("loop_csa", "detector_capacitance_pf")
+LOOP_COLUMNS = ("margin_open_deg", "margin_closed_deg", "crossover_mhz")
+OSCILLATES = "no, the loop oscillates: pulse and noise not run"
 
 
 class FitError(Exception):
@@ -37,8 +39,16 @@ def margin(point):
 
 
 def check_point(point):
-    """Fail on a point that lacks a figure or holds one that is not a finite number."""
-    for name, _, _ in COLUMNS:
+    """Fail on a point that lacks a figure or holds one that is not a finite number.
+
+    A point whose loop oscillates has only the loop's figures, and a negative margin."""
+    names = [name for name, _, _ in COLUMNS]
+    if point.get("oscillates"):
+        names = list(LOOP_COLUMNS)
+        if margin(point) >= 0:
+            raise FitError(f"the point at {point['cdet_pf']:g} pF is marked as oscillating with a margin of "
+                           f"{margin(point):.3g} deg")
+    for name in names:
         value = point.get(name)
         if value is None:
             raise FitError(f"the point at {point['cdet_pf']:g} pF lacks {name}")
@@ -87,32 +97,47 @@ def read_figures(folder):
     return values
 
 
-def run_point(config, variant, capacitance, work, cores, schematic):
-    """Run the three benches at one detector capacitance and gather the record's figures."""
-    out = work / variant / f"cdet_{capacitance:g}pf"
-    command = ["signoff", "sim", config, *BENCHES, "-D", f"variant={variant}", "--corner", "tt",
+def simulate(config, variant, capacitance, benches, out, cores, schematic):
+    """Figures of each bench run once by signoff sim at one detector capacitance."""
+    command = ["signoff", "sim", config, *benches, "-D", f"variant={variant}", "--corner", "tt",
                "--samples", "0", "--at", f"cdet={capacitance:g}e-12", "-j", str(cores), "--out", str(out)]
     if schematic:
         command.append("--schematic")
     print(f"running {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
-    print(f"{variant} at {capacitance:g} pF: signoff sim exit {result.returncode}", flush=True)
-
-    # Each bench ran at one point, so each has one run folder.
+    print(f"{variant} at {capacitance:g} pF, {' '.join(benches)}: signoff sim exit {result.returncode}", flush=True)
     figures = {}
-    for bench in BENCHES:
+    for bench in benches:
         folders = sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir())
         if len(folders) != 1:
             raise FitError(f"{bench} at {capacitance:g} pF left {len(folders)} run folders under {out}")
         figures[bench] = read_figures(folders[0])
+    return figures
 
-    point = {"cdet_pf": float(capacitance)}
-    for name, bench, figure in COLUMNS:
-        if figure in figures[bench]:
-            point[name] = figures[bench][figure]
+
+def run_point(config, variant, capacitance, work, cores, schematic):
+    """Run the three benches at one detector capacitance and gather the record's figures.
+
+    The loop runs first. Where it has no phase margin the channel oscillates, and a transient
+    of it does not settle, so the pulse and noise benches are not run there."""
+    out = work / variant / f"cdet_{capacitance:g}pf"
+    figures = simulate(config, variant, capacitance, BENCHES[:1], out / "loop", cores, schematic)
     seen = figures[SEEN_PF[0]].get(SEEN_PF[1])
     if seen is None or abs(seen - capacitance) > 1e-3:
         raise FitError(f"loop_csa ran with {seen} pF of detector capacitance, not {capacitance:g} pF")
+
+    point = {"cdet_pf": float(capacitance)}
+    for name, bench, figure in COLUMNS:
+        if bench == BENCHES[0] and figure in figures[bench]:
+            point[name] = figures[bench][figure]
+    if all(name in point for name in LOOP_COLUMNS) and margin(point) < 0:
+        point["oscillates"] = True
+        return point
+
+    figures |= simulate(config, variant, capacitance, BENCHES[1:], out / "channel", cores, schematic)
+    for name, bench, figure in COLUMNS:
+        if figure in figures[bench]:
+            point[name] = figures[bench][figure]
     return point
 
 
@@ -121,8 +146,11 @@ def table(points, least_margin=LEAST_MARGIN_DEG):
     names = ["cdet_pf", *(name for name, _, _ in COLUMNS), "fitted"]
     lines = ["  ".join(names)]
     for point in points:
-        fitted = "yes" if margin(point) >= least_margin else f"no, margin under {least_margin:g} deg"
-        cells = [f"{point['cdet_pf']:g}", *(f"{point[name]:.5g}" for name, _, _ in COLUMNS)]
+        if point.get("oscillates"):
+            fitted = OSCILLATES
+        else:
+            fitted = "yes" if margin(point) >= least_margin else f"no, margin under {least_margin:g} deg"
+        cells = [f"{point['cdet_pf']:g}", *(f"{point[name]:.5g}" if name in point else "-" for name, _, _ in COLUMNS)]
         lines.append("  ".join(cell.ljust(len(name)) for cell, name in zip(cells, names)) + "  " + fitted)
     return lines
 

@@ -655,7 +655,35 @@ kept. The three attempts are recorded in doc/records/enc_attempt_ln_1.txt to
 enc_attempt_ln_3.txt (317.8, 316.4 and 315.3 e- at ff_hot), and the design
 notes give the budget with each group's current.
 
-DETECTOR_DS
+Detector capacitance
+~~~~~~~~~~~~~~~~~~~~
+
+The charge amplifier is compensated for about 15 pF at IN, and its loop's
+crossover scales as 1 / C_IN, so a smaller detector leaves less phase margin.
+``make detector-record`` runs loop_csa, pulse and noise at 0, 5, 10, 20 and
+33 pF at tt in both variants (doc/records/enc_detector_capacitance.txt) and
+fits the ENC only where the loop keeps at least 45 deg with RST open and
+closed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - ENC at tt, fitted over 5 to 33 pF
+     - Detector capacitance with at least 45 deg
+     - 0 pF
+   * - base
+     - 170 e- + 22.0 e-/pF
+     - 5 to 33 pF
+     - 33.6 deg, 210 e-, not fitted
+   * - ln
+     - 133 e- + 14.2 e-/pF
+     - 5 to 33 pF
+     - -31 deg, the loop oscillates
+
+The ln core adds only 1.29 pF of its own at IN, so with 1 and 2 pF of
+detector its loop has 1 and 20 deg of margin. Use it with at least 5 pF of
+detector capacitance. The record covers tt only.
 
 .. figure:: noise_spectrum.png
 

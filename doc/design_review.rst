@@ -499,7 +499,11 @@ does not catch it, as DR39 says.
        detector-record``) runs loop_csa, pulse and noise at 0, 5, 10, 20 and
        33 pF at tt in both variants, and fits the ENC only where the margin
        is at least 45 deg.
-     - DETECTOR
+     - ``make detector-record`` at tt: base 170 e- + 22.0 e-/pF
+       and ln 133 e- + 14.2 e-/pF, each fitted over 5 to 33 pF where the
+       margin is at least 45 deg. At 0 pF the base has 33.6 deg (not fitted)
+       and the ln loop oscillates (-31 deg), so its transients are not run;
+       listed in signoff/pending (ln_small_detector).
    * - DR49
      - Only leaf cells take a layout key, and the rails stay ideal in an
        extraction of capacitance only, so a drawn macro could still be

@@ -130,7 +130,16 @@ The base's row is out of reach with an nfet_01v8 input device at 2.2 mW: the dev
 
 The ln core's nfet_01v8_lvt has about a seventh of nfet_01v8's flicker noise voltage, so its input device is set by white noise and capacitance. `make input-noise` (tools/input_noise.py) simulates the device alone over length (0.15 to 0.5 um), gate area (80 to 400 um2) and current (500 to 700 uA), with the input capacitance from a 1 MHz AC run, and writes tables/input_noise.txt. Its minimum is flat at 0.15 um between 80 and 125 um2, 218 to 225 e- alone at ff_hot at 620 uA, and the core takes 125 um2. In the channel the device gives 233 e- at ff_hot, and the other groups add 216 e- in quadrature where 300 e- leaves them 189 e-. The ln variant therefore meets the ENC row at tt and ss_cold and misses it at ff_hot by 18 e-. Its three recorded attempts are doc/records/enc_attempt_ln_1.txt (the ln core, 317.8 e-), enc_attempt_ln_2.txt (Rf as 120 units, 316.4 e-) and enc_attempt_ln_3.txt (the SK opamp's fold sources degenerated, 315.3 e-); the last two were not kept, for the reasons in the design notes ("Channel budget for the low-noise core"). The power row leaves 22 uA at tt, and every further line costs standing current or the margin of the Sallen-Key opamp at the coldest low-supply crossing.
 
-The ENC against detector capacitance, with the CSA loop's margin beside each point, is recorded by `make detector-record` in doc/records/enc_detector_capacitance.txt.
+### Detector capacitance
+
+`make detector-record` runs loop_csa, pulse and noise at 0, 5, 10, 20 and 33 pF of detector capacitance at tt in both variants and writes doc/records/enc_detector_capacitance.txt. The line is fitted only over the points where the CSA loop keeps at least 45 deg with RST open and closed:
+
+| Variant | ENC at tt, fitted over 5 to 33 pF | Margin of at least 45 deg | Without a detector (0 pF) |
+|---|---|---|---|
+| base | 170 e- + 22.0 e-/pF | 5 to 33 pF | 33.6 deg, crossover 46 MHz; 210 e-, not fitted |
+| ln | 133 e- + 14.2 e-/pF | 5 to 33 pF | -31 deg: the loop oscillates, and pulse and noise are not run |
+
+The charge amplifier is compensated for about 15 pF at IN, and its crossover scales as 1 / C_IN. The ln core brings only 1.29 pF of its own, so without a detector its loop has no margin, and at 1 and 2 pF it has 1 and 20 deg (loop_csa with `--at cdet`). Use the ln variant with at least 5 pF of detector capacitance; this is on the pending list. The gain at OUT stays within 2.443 to 2.457 mV/fC from 0 to 33 pF in the base and 2.446 to 2.457 mV/fC from 5 to 33 pF in the ln variant. The record covers tt only.
 
 ### Model
 

@@ -202,7 +202,7 @@ Run the measurement tests and the whole sign-off with
 make check
 ```
 
-which runs pytest, compiles the model, draws and extracts the charge amplifier, and then runs `signoff run` on every configuration in `signoff/` in both variants, all four at once, each into build/logs: signoff/andivo.toml for the channel and signoff/csa.toml for the drawn charge amplifier alone. It takes about 14 minutes on 8 cores. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+which runs pytest, compiles the model, draws and extracts the charge amplifier, and then runs `signoff run` on every configuration in `signoff/` in both variants, all four at once, each into build/logs: signoff/andivo.toml for the channel and signoff/csa.toml for the drawn charge amplifier alone. It takes 14 to 17 minutes on 8 cores. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Path | Contents |
 |---|---|

@@ -78,25 +78,20 @@ def units(block, model):
 
 def series_count(found, start, end):
     """Number of units in one unbranched string from start to end, or an error."""
-    return len(string_nodes(found, start, end)) - 1
-
-
-def string_nodes(found, start, end):
-    """Nodes of one unbranched string from start to end, in order, or an error."""
     links = {}
     for first, second, _, _ in found:
         links.setdefault(first, []).append(second)
         links.setdefault(second, []).append(first)
-    nodes, previous, node = [start], None, start
+    count, previous, node = 0, None, start
     while node != end:
         onward = [other for other in links.get(node, []) if other != previous]
         if len(onward) != 1 or (node != start and len(links[node]) != 2):
             raise MeasurementError(f"the units from {start} to {end} are not one string")
         previous, node = node, onward[0]
-        nodes.append(node)
-    if len(nodes) - 1 != len(found):
-        raise MeasurementError(f"{len(found) - len(nodes) + 1} units lie off the string from {start} to {end}")
-    return nodes
+        count += 1
+    if count != len(found):
+        raise MeasurementError(f"{len(found) - count} units lie off the string from {start} to {end}")
+    return count
 
 
 def parallel_count(found, first, second):
@@ -125,31 +120,22 @@ def pole_zero_units(text):
     rf = units(feedback, RESISTOR_UNIT)
     cf = units(feedback, CAPACITOR_UNIT)
     ports, network = blocks["pznet"]
-    net_in, net_vss = ports[0], ports[-1]
+    net_in = ports[0]
     rpz = units(network, RESISTOR_UNIT)
-    capacitors = units(network, CAPACITOR_UNIT)
-    cd = [unit for unit in capacitors if net_in in unit[:2]]
+    cd = units(network, CAPACITOR_UNIT)
     if not (rf and cf and rpz and cd):
         raise MeasurementError("a pole-zero element has no units")
     cd_nodes = {node for unit in cd for node in unit[:2]} - {net_in}
     if len(cd_nodes) != 1:
         raise MeasurementError("C_d does not join one pair of nodes")
     node_x = cd_nodes.pop()
-
-    # Take the units from inside the R_pz string to VSS as its body-capacitance copy
-    inner = string_nodes(rpz, net_in, node_x)[1:-1]
-    cmid = [unit for unit in capacitors if unit not in cd]
-    for one, other, _, _ in cmid:
-        if not ({one, other} & set(inner) and net_vss in {one, other}):
-            raise MeasurementError(f"a capacitor unit from {one} to {other} is neither in C_d nor on the R_pz string")
     return {
         "rf": series_count(rf, amp_out, amp_in),
         "cf": parallel_count(cf, amp_in, amp_out),
-        "rpz": len(inner) + 1,
+        "rpz": series_count(rpz, net_in, node_x),
         "cd": parallel_count(cd, net_in, node_x),
-        "cmid": len(cmid),
         "resistor_size": same_size([rf, rpz]),
-        "capacitor_size": same_size([cf, cd] + ([cmid] if cmid else [])),
+        "capacitor_size": same_size([cf, cd]),
     }
 
 

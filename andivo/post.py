@@ -312,7 +312,7 @@ def noise(folder):
     emit("shaper_noise_uv", total * 1e6)
     emit("added_noise_uv", added * 1e6)
     counts = values["counts"]
-    for name in ("rf", "cf", "rpz", "cd", "cmid"):
+    for name in ("rf", "cf", "rpz", "cd"):
         emit(f"{name}_units", counts[name])
     inputs = netlist.input_devices(netlist.read_netlists(folder / "cells.spice"))
     for name, rms in group_shares(folder / "noise_shares.txt", inputs).items():

@@ -1082,8 +1082,8 @@ from 317.8 to 316.4 e- (doc/records/enc_attempt_ln_2.txt), against twice
 the feedback cell's area, 42 more capacitor units, twice the overload
 recovery, a model decay that is no longer physical, and a source margin of
 1.298 at the coldest crossing. Rf is back at 60 units, R_pz at one unit and
-C_d at 56 units. The unit reader of the noise bench still accepts R_pz as a
-string with capacitors at its inner nodes.
+C_d at 56 units, and the noise bench's unit reader back at its single-unit
+R_pz.
 
 Larger Sallen-Key capacitors
 ----------------------------

@@ -7,16 +7,13 @@ R = "sky130_fd_pr__res_xhigh_po w=0.35 l=56.5"
 C = "sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1"
 
 
-def deck(rf=3, cd=4, rpz_size=R, extra="", rpz=1, cmid=0):
+def deck(rf=3, cd=4, rpz_size=R, extra=""):
     lines = [".subckt csa_feedback IN OUT RST PD VSS", f"Xcf IN OUT {C}"]
     nodes = ["OUT"] + [f"r{i}" for i in range(1, rf)] + ["IN"]
     lines += [f"Xrf{i} {a} {b} VSS {R}" for i, (a, b) in enumerate(zip(nodes, nodes[1:]))]
     lines += [extra, ".ends csa_feedback", ".subckt pznet IN SUM OUT VSS"]
     lines += [f"XCD{i} X IN {C}" for i in range(cd)]
-    nodes = ["IN"] + [f"p{i}" for i in range(1, rpz)] + ["X"]
-    lines += [f"XRPZ{i} {a} {b} VSS {rpz_size}" for i, (a, b) in enumerate(zip(nodes, nodes[1:]))]
-    lines += [f"XCM{i} p1 VSS {C}" for i in range(cmid)]
-    lines += ["XRD X SUM VSS sky130_fd_pr__res_high_po w=0.35 l=8.2", ".ends pznet"]
+    lines += [f"XRPZ IN X VSS {rpz_size}", "XRD X SUM VSS sky130_fd_pr__res_high_po w=0.35 l=8.2", ".ends pznet"]
     lines += [f"Xunit_r a 0 0 {R}", f"Xunit_c b 0 {C}"]
     return "\n".join(lines)
 
@@ -30,24 +27,6 @@ def test_counts_follow_the_netlist():
 def test_count_change_moves_the_figure():
     assert netlist.pole_zero_units(deck(cd=53))["cd"] == 53
     assert netlist.pole_zero_units(deck(rf=61))["rf"] == 61
-
-
-def test_network_of_the_longer_rf_is_read():
-    counts = netlist.pole_zero_units(deck(rf=120, cd=60, rpz=2, cmid=36))
-    assert (counts["rf"], counts["cf"], counts["rpz"], counts["cd"], counts["cmid"]) == (120, 1, 2, 60, 36)
-    assert netlist.pole_zero_units(deck())["cmid"] == 0
-
-
-def test_stray_capacitor_unit_fails():
-    with pytest.raises(MeasurementError):
-        netlist.pole_zero_units(deck(rpz=2).replace(".ends pznet", f"XCstray X VSS {C}\n.ends pznet"))
-    with pytest.raises(MeasurementError):
-        netlist.pole_zero_units(deck(rpz=2).replace(".ends pznet", f"XCstray p1 SUM {C}\n.ends pznet"))
-
-
-def test_branched_rpz_fails():
-    with pytest.raises(MeasurementError):
-        netlist.pole_zero_units(deck(rpz=2).replace(".ends pznet", f"Xstray p1 VSS VSS {R}\n.ends pznet"))
 
 
 def test_unequal_units_fail():

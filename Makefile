@@ -84,7 +84,7 @@ extract: layout
 	for variant in $(VARIANTS); do \
 		signoff extract signoff/csa.toml -D variant=$$variant -D merged= --out build/signoff/extract-$$variant || exit 1; \
 		mkdir -p build/extracted/$$variant/merged; \
-		for cell in csa_amp csa_feedback; do \
+		for cell in csa_amp csa_feedback csa; do \
 			$(PYTHON) layout/merge.py build/extracted/$$cell.spice build/extracted/$$variant/merged/$$cell.spice || exit 1; \
 		done; \
 	done

@@ -787,12 +787,13 @@ Layout
 ------
 
 The charge amplifier with its feedback network is drawn by layout/csa.py (gdstk)
-as two abutting cells, csa_amp and csa_feedback, in both variants. Only the
-input device's array differs: the base's csa_amp is 396.6 x 197.2 um and the
-ln core's 396.6 x 172.2 um, each with csa_feedback 56.5 um wide beside it.
-``signoff run signoff/csa.toml -D variant=base|ln`` finds no DRC error in the
-kit's KLayout deck or in Magic's full rules and matches both cells in netgen
-in each variant. Extracted, the base's csa_amp has 2.89 pF of wiring
+as two abutting cells, csa_amp and csa_feedback, joined in the cell csa, in
+both variants. Only the input device's array differs: the base's csa_amp is
+396.6 x 197.2 um and the ln core's 396.6 x 172.2 um, each with csa_feedback
+56.5 um wide beside it, so csa is 453.1 um wide. ``signoff run
+signoff/csa.toml -D variant=base|ln`` finds no DRC error in the kit's KLayout
+deck or in Magic's full rules and matches csa_amp, csa_feedback and csa in
+netgen in each variant. Extracted, the base's csa_amp has 2.89 pF of wiring
 capacitance and 4.95 pF of AC input capacitance at tt, and the wiring adds 1.4
 to 1.6 % to the ENC. The ln core's has 2.53 pF of wiring and 1.29 pF of input
 capacitance, and its wiring adds 0.7 % to the ENC. The other blocks are not

@@ -495,8 +495,9 @@ the schematic copy and the loop row would not have judged the drawn layout.
 The CSA is therefore drawn as two cells, csa_amp and csa_feedback, each with
 its own DRC, LVS and extraction, and cells/csa.spice only joins them. The two
 cells put their common trunks (IN, OUT, RST, PD, VSS) at the same heights, so
-that they join by abutment in the ``csa`` picture cell with no wire between
-them.
+that they join by abutment in the cell ``csa`` with no wire between them.
+``csa`` labels its ports on csa_amp's trunk ends and has its own DRC and LVS,
+which judge the joint.
 
 OUT beside the cascode gate trunk cost 20 dB of loop gain
 ---------------------------------------------------------

@@ -513,3 +513,9 @@ does not catch it, as DR39 says.
        pznet and sknet become leaf cells with layout keys and a bench adds the
        rails' resistance.
      - To come with the drawn macro.
+   * - DR50
+     - The joined cell csa labelled no port, so nothing checked the joint of
+       csa_amp and csa_feedback.
+     - minor
+     - csa labels its ports on csa_amp's trunk ends.
+     - DRC and LVS of csa in ``signoff/csa.toml``, both variants.

@@ -830,6 +830,9 @@ def main(folder, variant):
     width = amp.bounding_box()[1][0]
     csa = gdstk.Cell("csa")
     csa.add(gdstk.Reference(amp), gdstk.Reference(feedback, (width, 0)))
+
+    # Label the ports where csa_amp labels its trunks
+    csa.add(*(label.copy() for label in amp.labels))
     for cell in (amp, feedback, csa):
         library = gdstk.Library()
         library.add(cell, *cell.dependencies(True))

@@ -56,7 +56,7 @@ Ports
      - power-down
    * - IBIAS
      - input
-     - about 0.67 V, sinks 10 uA
+     - about 0.67 V, sinks 9.4 uA at tt from 120 kOhm to VDD
      - reference current, open while PD is high
    * - VDD, VSS
      - supply
@@ -64,17 +64,25 @@ Ports
      -
 
 You supply the reference current into IBIAS from the chip's bias generator. The
-testbenches model it as 120 kOhm from VDD (8, 10 and 11.6 uA at ss_cold, tt and
-ff_hot), so the reference current counts in the supply current.
+testbenches model it as 120 kOhm from VDD (9.4 uA at tt and 10.5 uA at
+ff_hot, the two corners at which the ``supply`` bench runs), so the reference
+current counts in the supply current.
 
 Operation
 ---------
 
-Hold PD low for normal operation. The channel's baseline at OUT settles within
-the wake-up time after PD falls, and needs no trim or calibration. The
-conversion gain is about 2.45 mV/fC at tt. A charge Q gives a pulse of
-height 2.45 mV/fC x Q at OUT, whose peak comes 230 to 340 ns after the charge
-depending on the corner. The pulse stays linear up to 160 fC.
+Hold PD high while VDD ramps up, and release it once VDD has settled. The
+wake-up time is counted from that release, and the channel's baseline at OUT
+settles within it with no trim or calibration. PD then stays low for normal
+operation. If PD is held low through a slow supply ramp, the timers can run
+out before VDD has settled, and VREF then settles on its own filter over
+milliseconds.
+
+The conversion gain is about 2.45 mV/fC at tt. A charge Q delivered within a
+few nanoseconds gives a pulse of height 2.45 mV/fC x Q at OUT, whose peak comes
+230 to 340 ns after the charge depending on the corner. A charge spread over
+the 430 ns triangle gives a lower peak, 2.005 mV/fC at tt in either variant
+(``model`` bench, 80 fC, CSA extracted). The pulse stays linear up to 160 fC.
 
 When PD rises, every mirror and output gate is pulled to its off rail, the IBIAS
 path and the VREF divider open, IN is clamped to VSS and the reset switch
@@ -141,7 +149,7 @@ parentheses.
      - 318 e- (ff_hot), unmet; 269 e- at tt, 228 e- at ss_cold (see Noise)
      - CSA extracted
      - ``noise``
-   * - Conversion gain at OUT
+   * - Conversion gain at OUT, short impulse
      - 2.125 to 2.875 mV/fC
      - 2.193 to 2.771 mV/fC
      - 2.191 to 2.769 mV/fC
@@ -244,6 +252,12 @@ parentheses.
      - CSA extracted
      - ``pulse``
 
+The shape error is the rms departure of OUT from the fitted
+K e^(-a(t - t0)) (1 - cos a(t - t0)), from 50 ns before the charge to 0.6 us
+after the peak, as a share of the peak. The power row is met with the
+testbench's reference, 120 kOhm from VDD (9.4 uA at tt). Every block's current
+scales with it, so a 10 uA reference takes the channel over 2.2 mW at tt.
+
 The channel also holds rows of its own, set in signoff/andivo.toml beside the
 specification's:
 
@@ -263,7 +277,7 @@ specification's:
      - 122 e- (ff_hot)
      - CSA extracted
      - ``noise``
-   * - Conversion gain, 20 mismatch samples at each corner
+   * - Conversion gain, short impulse, 20 mismatch samples at each corner
      - 2.125 to 2.875 mV/fC
      - 2.185 to 2.801 mV/fC
      - 2.177 to 2.792 mV/fC
@@ -382,7 +396,7 @@ Supply current
    * - bias and VREF
      - 22 uA
    * - reference (120 kOhm, testbench)
-     - 9 uA
+     - 9.4 uA
 
 The ``supply`` bench gives each block its own supply in a copy of the channel
 and checks their sum against the channel's own current. The ln core keeps the

@@ -519,3 +519,9 @@ does not catch it, as DR39 says.
      - minor
      - csa labels its ports on csa_amp's trunk ends.
      - DRC and LVS of csa in ``signoff/csa.toml``, both variants.
+   * - DR51
+     - The documents gave a 10 uA reference, a gain without its short-impulse
+       condition, no shape-error definition and no power-up sequence.
+     - serious
+     - Each is stated where a reader looks.
+     - Figures from the supply and model benches.

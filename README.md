@@ -30,7 +30,7 @@ The table gives every row of the specification as each variant meets it now. doc
 | Row | Limit | base | ln | Source |
 |---|---|---|---|---|
 | ENC at 10 pF, shaper output | at most 300 e- | 428 e- (ff_hot), out of reach (recorded) | 318 e- (ff_hot), unmet (recorded); 269 e- at tt, 228 e- at ss_cold | CSA extracted |
-| Conversion gain at OUT | 2.125 to 2.875 mV/fC | 2.193 to 2.771 mV/fC | 2.191 to 2.769 mV/fC | CSA extracted |
+| Conversion gain at OUT, short impulse | 2.125 to 2.875 mV/fC | 2.193 to 2.771 mV/fC | 2.191 to 2.769 mV/fC | CSA extracted |
 | Integral nonlinearity, 0 to 160 fC | at most 1 % | 0.32 % (ff_hot) | 0.33 % (ff_hot) | CSA extracted |
 | Residual tail 2 us after the peak | at most 0.5 % | 0.140 % (ss_cold) | 0.140 % (ss_cold) | CSA extracted |
 | Residual tail under mismatch, 20 samples at each corner | at most 0.5 % | 0.235 % (ss_cold) | 0.198 % (ss_cold) | CSA extracted |
@@ -48,6 +48,8 @@ The table gives every row of the specification as each variant meets it now. doc
 | ENC, stretch | at most 200 e- | 428 e- (ff_hot) | 318 e- (ff_hot) | CSA extracted |
 | Peaking time, stretch | 212 to 259.2 ns | 231 to 337 ns | 230 to 335 ns | CSA extracted |
 
+The shape error is the rms departure of OUT from the fitted K e^(-a(t - t0)) (1 - cos a(t - t0)), from 50 ns before the charge to 0.6 us after the peak, as a share of the peak. The power row is met with the testbench's reference, 120 kOhm from VDD (9.4 uA at tt). Every block's current scales with it, so a 10 uA reference takes the channel over 2.2 mW at tt.
+
 The start-up row's figure reads the currents of the four bias outputs, not the supply current that the locked row's description names; the supply settles 28 to 38 us after release, on the VREF filter's own bypass edge (`supply_settle_us` of the wakeup bench, no row).
 
 The channel also holds rows of its own, in signoff/andivo.toml beside the specification's:
@@ -55,7 +57,7 @@ The channel also holds rows of its own, in signoff/andivo.toml beside the specif
 | Row | Limit | base | ln | Source |
 |---|---|---|---|---|
 | Noise that the buffer and its load add at OUT, in quadrature | at most 150 e- | 122 e- (ff_hot) | 122 e- (ff_hot) | CSA extracted |
-| Conversion gain under mismatch, 20 samples at each corner | 2.125 to 2.875 mV/fC | 2.185 to 2.801 mV/fC | 2.177 to 2.792 mV/fC | CSA extracted |
+| Conversion gain under mismatch, short impulse, 20 samples at each corner | 2.125 to 2.875 mV/fC | 2.185 to 2.801 mV/fC | 2.177 to 2.792 mV/fC | CSA extracted |
 | res_xhigh_po body silent in .noise (`xhigh_silent`), simulated density over sqrt(4kTR) | at most 0.1 | 0.023 (tt) | 0.023 (tt) | one-resistor deck |
 | Supply rejection at OUT, 10 and 100 kHz | at least 40 dB | 37.5 dB (ff_hot), unmet | 46.0 dB (ff_hot) | CSA extracted |
 | Supply rejection at OUT, 1 and 5 MHz | at least 30 dB | 18.7 dB (ff_hot), unmet | 27.2 dB (ff_hot), unmet | CSA extracted |
@@ -158,7 +160,7 @@ The records too long for CI run the model (`make sweeps`, each written to doc/re
 | shaper (SK opamp) | 223 uA |
 | buffer | 55 uA |
 | bias and VREF | 22 uA |
-| reference (bench, 120 kOhm) | 9 uA |
+| reference (bench, 120 kOhm) | 9.4 uA |
 
 The supply bench measures each block on its own supply in a copy of the channel and checks the sum against the channel's own current. The ln core keeps the base's currents, and both draw 2.159 mW at tt.
 
@@ -179,7 +181,7 @@ Rows that are not met, and parts of the specification not built yet, are listed 
 | IN | input | about 0.55 V | detector, electron collection |
 | OUT | output | baseline 0.82 to 1.05 V, negative pulses | ADC sampling load, 2 pF |
 | PD | input | 1.8 V CMOS, high for power-down | power-down |
-| IBIAS | input | about 0.67 V, sinks 10 uA | reference current, open while PD is high |
+| IBIAS | input | about 0.67 V, sinks 9.4 uA at tt from 120 kOhm to VDD | reference current, open while PD is high |
 | VDD, VSS | supply | 1.71 to 1.89 V | |
 
 ## Using the project

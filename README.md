@@ -80,7 +80,7 @@ VREF is filtered at 55 to 65 Hz, and above 100 kHz the charge amplifier's own pa
 
 ### Charge amplifier layout
 
-layout/csa.py draws the charge amplifier in gdstk as two cells that abut: csa_amp (the amplifier, its bias replicas and gate filters) and csa_feedback (Cf, Rf, the reset switch with its 140 kOhm series resistor, and the input clamp). It is two cells so that the loop bench can open the loop between them on the extracted netlists. The cell csa joins them as the channel places it, with its eight ports labelled where csa_amp's trunks meet csa_feedback's. Every device comes from the script's own functions: MOS finger arrays with dummy poly lines at both ends of each island and a substrate or N-well ring (the folded-branch mirror in the order A B B A, the first-stage load's fingers in the middle of the fold sources, the output sink around its bias diodes), poly resistor strings of identical strips linked at alternate ends with shorted dummy strips at both ends, and MIM capacitors fed at one corner of capm. The parts face one bus of met3 trunks, the row under it reached on met2 and the row over it on met4, and the five large filter and compensation capacitors lie over the four 8 MOhm filter strings. Rf is 60 res_xhigh_po strips of 0.35 um by 56.5 um with short li links. IN has the bottom trunk, beside VSS, and OUT the top one, beside VDD. The same script draws both cores: only the input device's array differs (the base's 512 fingers of 6.5 um by 0.15 um in eight rows, the ln core's 128 lvt fingers of the same size in two rows under an lvtn implant), so the ln cells are 25 um lower.
+layout/csa.py draws the charge amplifier in gdstk as two cells that abut: csa_amp (the amplifier, its bias replicas and gate filters) and csa_feedback (Cf, Rf, the reset switch with its 140 kOhm series resistor, and the input clamp). It is two cells so that the loop bench can open the loop between them on the extracted netlists. The cell csa joins them as the channel places it, with its eight ports labelled on csa_amp's trunk ends at the joint. Every device comes from the script's own functions: MOS finger arrays with dummy poly lines at both ends of each island and a substrate or N-well ring (the folded-branch mirror in the order A B B A, the first-stage load's fingers in the middle of the fold sources, the output sink around its bias diodes), poly resistor strings of identical strips linked at alternate ends with shorted dummy strips at both ends, and MIM capacitors fed at one corner of capm. The parts face one bus of met3 trunks, the row under it reached on met2 and the row over it on met4, and the five large filter and compensation capacitors lie over the four 8 MOhm filter strings. Rf is 60 res_xhigh_po strips of 0.35 um by 56.5 um with short li links. IN has the bottom trunk, beside VSS, and OUT the top one, beside VDD. The same script draws both cores: only the input device's array differs (the base's 512 fingers of 6.5 um by 0.15 um in eight rows, the ln core's 128 lvt fingers of the same size in two rows under an lvtn implant), so the ln cells are 25 um lower.
 
 ![Charge amplifier layout, base core](doc/csa_layout_base.png)
 
